@@ -1,0 +1,116 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it and got only the
+requirements and the plan. A second set of cases came later from a reading of the plan and the
+specification. Each row below gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Where the covering work is not built yet, the row names the
+pending entry that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M3's gate branch (Cgs3 and the Miller part of Cgd3) returns to VDD outside the Ls loop, so
+       Re(Zin) = gm1 Ls C1'/(C1'+C3')^2, 17 to 24 ohm with the first numbers instead of 50.
+     - serious
+     - The hand sizing in designs/sky130.toml computes Re(Zin) with the M3 branch in shunt, and
+       Ls, Lg and Cex were trimmed together against the schematic's Zin.
+     - S11 at every corner in ``signoff run`` on the extraction. The sizing test against a hand
+       Re(Zin) comes with ``size`` (front-match:size:sky130).
+   * - R2
+     - With 100 to 200 ohm at OUT the -20 dBm input needs 0.20 to 0.36 V peak there, which the
+       1.2 V stack cannot take at ss_0.
+     - serious
+     - The output network presents a low resistance at OUT and the two-tone bench drives -35 dBm.
+     - The p1db and twotone benches (pending rows gps_lna_*:spec:iip3_dbm and p1db_dbm). On
+       SG13G2 the headroom check comes with its first block.
+   * - R3
+     - 50 uA into a 1:50 mirror gives 2.5 mA, and a small diode gives 6.6 to 8.5 % sigma of core
+       current, so one seed in two to four fails idd_mc.
+     - serious
+     - IBIAS 100 uA, N from the budget, MB1 and MB2 as one finger each of the M1 and M2 unit under
+       a replica cascode (the low-voltage cascode mirror with Rc), so MB1 sees the Vds of node A.
+     - idd_ma and idd_mc in ``signoff run`` (10 mismatch samples). The 40-sample run comes with
+       ``mc`` (front-match:mc:sky130).
+   * - R4
+     - Halving Ls leaves S11 near -13 dB, and doubling Ct moves S21 by under 1 dB, so two planted
+       faults may not fail their rows.
+     - serious
+     - Each design-file fault is simulated at its row's corners before its entry is written, a
+       miss is listed, and own intent checks stand beside it.
+     - Not built yet (front-match:faults:sky130).
+   * - R5
+     - A drawn spiral may read as a wire that shorts its terminals in LVS.
+     - serious
+     - The first sign-off run on each kit shows what LVS does with the spiral. Where it cannot see
+       a device, a 'tool:' row and the own stand-in LVS (spirals removed, terminals as ports)
+       cover it.
+     - ``signoff run`` lvs item and the own stand-in LVS test in tests/test_layout_sky130.py.
+   * - R6
+     - Below 0.5 GHz both ports are nearly lossless while S21 is -5 to +4 dB, so K falls to 0.49
+       to 0.98 with large Rb and Rf.
+     - serious
+     - K is evaluated from 0.1 GHz, and Rb (2 kohm) and Rf (20 kohm) are kit poly resistors
+       sized with it.
+     - The stability bench (k_min, delta_max) at all nine corners in ``signoff run``.
+   * - R7
+     - s11_db, s12_db and s22_db have only a max, and sign-off fails a figure that meets a lone
+       max only by being negative.
+     - serious
+     - The sp bench lists the three in as_printed.
+     - signoff/gps_lna_sky130.toml and every ``signoff run``.
+   * - R8
+     - The views are never rebuilt in CI, so [[rebuilt]] would compare a committed copy with
+       itself.
+     - serious
+     - ``layout`` writes the LEF into build/, and views/ are compared against it.
+     - Not built yet (front-match:views:sky130).
+   * - R9
+     - Full-length two-tone and p1db benches at nine corners on an extraction do not fit the CI
+       time on 2 cores.
+     - serious
+     - Short forms for sign-off and a cost table measured on the extraction.
+     - doc/cost_sky130.rst and the CI wall time in the closing note of each landing.
+   * - R10
+     - Typical sheet resistance only, so the Lg loss at ss_100 is half its real value and NF
+       reads about 0.7 dB low.
+     - minor
+     - The spiral's series resistor is the kit's met5 resistor model, which carries tc1, tc2 and
+       the run's resistor corner.
+     - tests/test_spiral.py (100 C and the high corner against a hand value).
+   * - R11
+     - The first numbers contradicted the match equation.
+     - minor
+     - One consistent set of first numbers in the plan, and the hand sizing shows its Re(Zin)
+       and input Q.
+     - The calculation in designs/sky130.toml, and S11 in ``signoff run``.
+   * - R12
+     - A factor of 2 in power sits inside a 6 dB P1dB cross-check.
+     - minor
+     - The p1db gain at -40 dBm is held to .sp S21 within 0.5 dB, and P1dB to a swing estimate
+       within 3 dB.
+     - Not built yet (front-match:bench:grid).
+   * - S1
+     - An open or shorted spiral passes every check, because the stand-in LVS, the geometry
+       check and the extraction all remove or replace the drawn spiral (a missing via at the
+       underpass, or a met4 wire crossing the underpass).
+     - serious
+     - A connectivity check on the GDS with the spirals present: each spiral conducts from
+       terminal to terminal, splits in two when cut at its underpass via, and touches no other
+       net.
+     - Not built yet (front-match:layout:spiral_connectivity).
+   * - S2
+     - The geometry check compares turns, width and spacing but not the outer diameter, so a
+       spiral drawn 342 um across instead of 250 um (9.8 nH instead of 5.9 nH) passes, and S11
+       becomes about -9.4 dB on silicon.
+     - serious
+     - The geometry check measures the outer diameter too, with a case that has only the
+       diameter wrong.
+     - Not built yet (front-match:layout:geometry_check).

@@ -1,0 +1,48 @@
+# front-match
+
+front-match sizes the current-reuse inverter LNA at the front of a GPS L1 receiver (1.575 GHz) and proves the sized block on the open kits SKY130 (1.8 V) and IHP SG13G2 (1.2 V). It follows the hand analysis of *A Low Voltage Narrowband CMOS Low-Noise Amplifier for L-1 Band GPS RF Receivers* (sections 2 and 3), renders every netlist, bench deck and Magic script from Jinja2 templates, and simulates in batch ngspice 45.
+
+## Commands
+
+On a fresh machine with the tools below, from a clone of this repository:
+
+| Purpose | Command |
+|---|---|
+| Main job on SKY130: netlists, bench decks, layout, own extraction and sign-off | `make` |
+| Tests | `make test` |
+
+Both set up a virtual environment in `.venv` with the Python packages first. The command line itself is `front-match`:
+
+```
+front-match layout --kit sky130 && front-match signoff --kit sky130
+```
+
+`front-match signoff --kit KIT` runs `signoff run signoff/gps_lna_KIT.toml` and returns its exit code. The commands `tables`, `size`, `bench`, `mc` and `views` are not built yet and say so (see signoff/pending).
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation |
+| Magic | layout, DRC, extraction, LEF |
+| Netgen | LVS of the project's stand-in |
+| KLayout | the kit's DRC deck |
+| OpenVAF | the Verilog-A view (not built yet) |
+| `signoff` | the project's sign-off command, installed on the machine |
+
+The kits are read from `$PDK_ROOT` (default /opt/pdk). Python packages are Jinja2, numpy, scipy, pandas, matplotlib and pytest.
+
+## Sign-off
+
+The block is signed off by `signoff run`, which runs the kit's DRC and LVS, extracts parasitics, and runs the project's benches on the extracted netlist at every corner of the locked specification and over a short fixed-seed mismatch run. Only a last line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The specification's limits are in signoff/gps_lna_KIT.limits.toml, copied unchanged from the locked files.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| frontmatch/ | the package and its templates |
+| kits/ | one file a kit: devices, model library, supply, spiral metal |
+| designs/ | the sized design of each kit |
+| signoff/ | sign-off configurations, the copied limits files and the pending list |
+| tests/ | pytest files, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere) |
+| doc/ | design notes, the design review table, results and costs |
