@@ -1,0 +1,24 @@
+import pytest
+
+from frontmatch import cost, design, kit, ngspice
+
+LOG = """Transient iterations = 414
+Accepted timepoints = 208
+Transient analysis time = 0.0364948
+"""
+
+
+def test_rusage_reads_the_counts():
+    assert cost.rusage(LOG, "Accepted timepoints") == 208
+    assert cost.rusage(LOG, "Transient analysis time") == pytest.approx(0.0364948)
+
+
+def test_rusage_without_the_line_fails():
+    with pytest.raises(ngspice.SimulationError, match="Accepted timepoints"):
+        cost.rusage("Transient iterations = 414\n", "Accepted timepoints")
+
+
+def test_missing_netlist_fails(tmp_path):
+    sky130 = kit.load("sky130")
+    with pytest.raises(FileNotFoundError):
+        cost.measure(sky130, design.load(sky130), tmp_path / "absent.spice", tmp_path)

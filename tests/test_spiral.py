@@ -1,0 +1,196 @@
+import math
+import shutil
+
+import pytest
+
+from frontmatch import design as design_file
+from frontmatch import kit as kit_file
+from frontmatch import netlist, ngspice
+from frontmatch import spiral as model
+from frontmatch.layout import spiral as drawn_spiral
+
+HAND = model.Spiral(4, 10e-6, 2e-6, 250e-6)
+HAND_ENTRY = {"turns": 4, "width_um": 10.0, "spacing_um": 2.0, "outer_um": 250.0}
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return kit_file.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return kit_file.load("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def sky130_design(sky130):
+    return design_file.load(sky130)
+
+
+def own_design(entries: dict) -> dict:
+    return {"cell": "gps_lna", "spiral": entries}
+
+
+def simulate(kit: dict, design: dict, header: list[str], instances: list[str], folder, temp_c: float = 27.0) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "spirals.spice").write_text(netlist.spiral_models(kit, design))
+    if kit["name"] == "ihp-sg13g2":
+        shutil.copy(kit_file.expand(kit["models"]["spiceinit"]), folder / ".spiceinit")
+
+    lines = ["spiral pi model check", *header, ".include spirals.spice", f".temp {temp_c}"]
+    control = ["set num_threads=1", "op"]
+    for index, instance in enumerate(instances):
+        lines += [f"X{index} p{index} 0 0 {instance}", f"V{index} p{index} 0 dc 1 ac 1"]
+        control += [f"let r{index} = -1/v{index}#branch", f"print r{index}"]
+    control.append("ac lin 1 10meg 10meg")
+    for index in range(len(instances)):
+        control += [f"let l{index} = imag(-1/v{index}#branch)/(2*pi*10e6)", f"print l{index}"]
+    deck = "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+    return ngspice.figures(ngspice.run(deck, folder))
+
+
+def test_hand_square(sky130):
+    # d_in  = 250 - 2 (4 x 10 + 3 x 2) = 158 um, d_avg = (250 + 158) / 2 = 204 um
+    # rho   = (250 - 158) / (250 + 158) = 92 / 408 = 0.225490
+    # L     = 2.34 x 4 pi 1e-7 x 4^2 x 204e-6 / (1 + 2.75 x 0.225490) = 9.59789e-9 / 1.620098 = 5.9243 nH
+    assert HAND.inner_diameter == pytest.approx(158e-6)
+    assert HAND.fill_ratio == pytest.approx(92 / 408)
+    assert model.wheeler_inductance(HAND) == pytest.approx(5.9243e-9, rel=1e-4)
+
+    # length = 4 x 4 x 204 = 3264 um, over the 10 - 0.09 um that the kit's met5 card leaves at
+    # the typical corner: 329.364 squares
+    # R(27 C, typical) = 0.0275 x 329.364 = 9.0575 ohm
+    assert model.centre_line_length(HAND) == pytest.approx(3264e-6)
+    assert model.resistance(HAND, sky130) == pytest.approx(9.0575, rel=1e-4)
+
+    # C = 8.8541878e-12 x 3.9 / 5.3711e-6 x 10e-6 x 3264e-6 = 6.42911e-6 F/m2 x 3.264e-8 m2 = 209.85 fF
+    assert model.capacitance(HAND, sky130) == pytest.approx(209.85e-15, rel=1e-4)
+
+
+def test_hand_octagon(sg13g2):
+    # length = 8 (sqrt 2 - 1) x 4 x 204 = 2703.99 um
+    # L = 2.25 x 4 pi 1e-7 x 16 x 204e-6 / (1 + 3.55 x 0.225490) = 9.22874e-9 / 1.800490 = 5.1257 nH
+    spiral = model.from_design(HAND_ENTRY, sg13g2)
+    assert model.centre_line_length(spiral) == pytest.approx(2703.99e-6, rel=1e-5)
+    assert model.wheeler_inductance(spiral) == pytest.approx(5.1257e-9, rel=1e-4)
+
+
+def test_centre_line_path(sky130, sg13g2, sky130_design):
+    # Square hand case: starts at the outer corner (-120, 120) um and ends where a fifth turn would start,
+    # at (-120 + 4 x 12, 120 - 4 x 12) = (-72, 72) um
+    points = model.centre_line(HAND)
+    assert points[0] == pytest.approx((-120e-6, 120e-6))
+    assert points[-1] == pytest.approx((-72e-6, 72e-6))
+    spirals = [model.from_design(HAND_ENTRY, sg13g2), *model.design_spirals(sky130, sky130_design).values()]
+    for spiral in [HAND, *spirals]:
+        points = model.centre_line(spiral)
+        drawn = sum(math.dist(start, end) for start, end in zip(points, points[1:]))
+        assert drawn == pytest.approx(model.centre_line_length(spiral), rel=1e-9)
+
+    # the layout generator draws the same square path, in microns
+    for name, entry in sky130_design["spiral"].items():
+        layout = drawn_spiral.Spiral(name, name, entry["turns"], entry["width_um"], entry["spacing_um"],
+                                     entry["outer_um"])
+        points = [(x * 1e6, y * 1e6) for x, y in model.centre_line(model.from_design(entry, sky130))]
+        assert points == [pytest.approx(point, abs=1e-9) for point in layout.path()]
+
+
+def test_current_sheet_agrees(sky130, sg13g2, sky130_design):
+    # Square hand case: 4 pi 1e-7 x 16 x 204e-6 x 1.27 / 2 x (ln(2.07 / 0.225490) + 0.18 rho + 0.13 rho^2) = 5.897 nH
+    assert model.current_sheet_inductance(HAND) == pytest.approx(5.897e-9, rel=1e-3)
+    spirals = [HAND, model.from_design(HAND_ENTRY, sg13g2), *model.design_spirals(sky130, sky130_design).values()]
+    for spiral in spirals:
+        assert model.current_sheet_inductance(spiral) == pytest.approx(model.wheeler_inductance(spiral), rel=0.10)
+
+
+@pytest.mark.parametrize("name, magic", [("sky130", 6.32), ("ihp-sg13g2", 3.233)])
+def test_area_capacitance_matches_magic(name, magic):
+    kit = kit_file.load(name)
+    spiral = model.from_design(HAND_ENTRY, kit)
+    assert kit["spiral"]["magic_areacap_af_um2"] == magic
+    assert model.capacitance(spiral, kit) == pytest.approx(magic * 1e-18 * model.metal_area(spiral) * 1e12, rel=0.10)
+
+
+def test_sky130_reactance(sky130, sky130_design, tmp_path):
+    spirals = model.design_spirals(sky130, sky130_design)
+    instances = ["spiral_sq turns=4 width=10u spacing=2u dout=250u"] + [f"gps_lna_{name.lower()}" for name in spirals]
+    found = simulate(sky130, sky130_design, [f".lib {sky130['models']['library']} tt"], instances, tmp_path)
+    for index, spiral in enumerate([HAND, *spirals.values()]):
+        assert found[f"l{index}"] == pytest.approx(model.wheeler_inductance(spiral), rel=0.10)
+
+
+def test_sky130_hot_high_resistance(sky130, sky130_design, tmp_path):
+    # Python, from the kit file: 0.032 x 3264 / (10 - 0.26) = 10.72361 ohm at 27 C
+    # x (1 + 3.5e-3 x 73 - 7.5e-7 x 73^2) = x 1.251503 = 13.4206 ohm at 100 C
+    python = model.resistance(HAND, sky130, temp_c=100.0, corner="high")
+    assert python == pytest.approx(13.4206, rel=1e-4)
+
+    # ngspice ignores the model card's tref = 30 and refers tc1 and tc2 to TNOM = 27 C. The card also narrows met5
+    # by dw = -sw_m5_dw/2 - m5_dw/2 = 0.085 + 0.045 = 0.13 um an edge at the high corner:
+    # 0.032 x 3264 / (10 - 0.26) x (1 + 3.5e-3 x 73 - 7.5e-7 x 73^2) = 10.72361 x 1.251503 = 13.4206 ohm
+    found = simulate(sky130, sky130_design, [f".lib {sky130['models']['library']} hh"],
+                     ["spiral_sq turns=4 width=10u spacing=2u dout=250u"], tmp_path, temp_c=100.0)
+    assert found["r0"] == pytest.approx(13.4206, rel=1e-4)
+    assert found["r0"] == pytest.approx(python, rel=1e-3)
+
+
+def test_sg13g2_reactance(sg13g2, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    design = own_design({"Lg": HAND_ENTRY})
+    header = [f".lib {kit_file.expand(sg13g2['models']['resistor_library'])} res_typ"]
+    found = simulate(sg13g2, design, header, ["gps_lna_lg"], tmp_path)
+    assert found["l0"] == pytest.approx(model.wheeler_inductance(model.from_design(HAND_ENTRY, sg13g2)), rel=0.10)
+
+
+@pytest.mark.parametrize("corner, sheet", [("wcs", 0.0145), ("bcs", 0.0075)])
+def test_sg13g2_hot_resistance(sg13g2, tmp_path, monkeypatch, corner, sheet):
+    # 2703.99 / 10 = 270.399 squares, x (1 + 3.8e-3 x (100 - 26.85)) = x 1.277970
+    # wcs: 0.0145 x 270.399 x 1.277970 = 5.0106 ohm, bcs: 0.0075 x 270.399 x 1.277970 = 2.5917 ohm
+    hand = sheet * 270.399 * 1.277970
+    spiral = model.from_design(HAND_ENTRY, sg13g2)
+    assert model.resistance(spiral, sg13g2, temp_c=100.0, corner=corner) == pytest.approx(hand, rel=1e-4)
+
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    header = [f".lib {kit_file.expand(sg13g2['models']['resistor_library'])} res_{corner}"]
+    found = simulate(sg13g2, own_design({"Lg": HAND_ENTRY}), header, ["gps_lna_lg"], tmp_path, temp_c=100.0)
+    assert found["r0"] == pytest.approx(hand, rel=1e-4)
+
+
+def test_rendered_wrappers(sky130, sky130_design):
+    text = netlist.spiral_models(sky130, sky130_design)
+    for name in sky130_design["spiral"]:
+        assert f".subckt gps_lna_{name.lower()} p1 p2 sub\n" in text
+    assert " m=" not in text.lower()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"turns": 10, "width_um": 14.0}, "no inner opening"),
+    ({"turns": 2.5}, "whole number"),
+    ({"turns": True}, "finite number"),
+    ({"width_um": 0.0}, "positive"),
+    ({"spacing_um": -2.0}, "positive"),
+    ({"outer_um": "250"}, "finite number"),
+    ({"width_um": None}, "finite number"),
+    ({"width_um": math.nan}, "finite number"),
+    ({"width_um": 1.0}, "below the met5 minimum"),
+    ({"spacing_um": 1.2}, "below the met5 minimum"),
+])
+def test_garbled_geometry(sky130, change, message):
+    with pytest.raises(ValueError, match=message):
+        model.from_design(dict(HAND_ENTRY, **change), sky130)
+
+
+def test_garbled_calls(sky130, sg13g2):
+    with pytest.raises(ValueError, match="lacks 'outer_um'"):
+        model.from_design({"turns": 4, "width_um": 10.0, "spacing_um": 2.0}, sky130)
+    with pytest.raises(ValueError, match="metres"):
+        model.Spiral(4, 10, 2, 250)
+    with pytest.raises(ValueError, match="shape"):
+        model.Spiral(4, 10e-6, 2e-6, 250e-6, "hexagon")
+    with pytest.raises(ValueError, match="octagon"):
+        model.check_rules(HAND, sg13g2)
+    with pytest.raises(ValueError, match="below the TopMetal2 minimum"):
+        model.from_design(dict(HAND_ENTRY, spacing_um=1.6), sg13g2)
+    with pytest.raises(ValueError, match="unknown resistor corner"):
+        model.resistance(HAND, sky130, corner="hot")
