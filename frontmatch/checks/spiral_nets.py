@@ -1,0 +1,39 @@
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+SCRIPT = Path(__file__).with_name("spiral_nets.klayout.py")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def run(gds: Path, kit: dict, design: dict, report: Path) -> list[dict]:
+    if shutil.which("klayout") is None:
+        raise CheckError("klayout is not on PATH")
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"no layout {gds}")
+    report = Path(report)
+    report.unlink(missing_ok=True)
+    layers = kit["spiral"]["gds"]
+    text = ";".join(f"{name}={value[0]}/{value[1]}" for name, value in layers.items())
+    cells = [f"{design['cell']}_{name.lower()}" for name in design["spiral"]]
+
+    # A terminal pad is the spiral width square around its label, and routes may touch only there
+    pads = [str(entry.get("width_um", 2.0)) for entry in design["spiral"].values()]
+    command = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"gds={gds}", "-rd", f"cells={','.join(cells)}", "-rd", f"pads={','.join(pads)}",
+               "-rd", f"layers={text}", "-rd", f"report={report}"]
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if result.returncode != 0 or not report.is_file():
+        raise CheckError(f"spiral check did not run: {result.stderr.strip()[-500:]}")
+    found = json.loads(report.read_text())["spirals"]
+    if [entry["cell"] for entry in found] != cells:
+        raise CheckError(f"spiral check reported {[entry['cell'] for entry in found]}, expected {cells}")
+    return found
+
+
+def failures(found: list[dict]) -> list[str]:
+    return [f"{entry['cell']}: {error}" for entry in found for error in entry["errors"]]

@@ -1,0 +1,85 @@
+import argparse
+import csv
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+from .paths import ROOT
+
+ROWS = ("s11_db", "s21_db", "s22_db", "s12_db", "nf_db", "k_min", "delta_max", "idd_ma")
+CORNERS = ("tt_27", "ss_0", "ss_100", "ff_0", "ff_100", "sf_0", "sf_100", "fs_0", "fs_100")
+
+
+class ReportError(ValueError):
+    pass
+
+
+def commit() -> str:
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise ReportError("not in a git checkout")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def read_values(path: Path) -> dict:
+    if not path.is_file():
+        raise ReportError(f"no {path}")
+    table = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ReportError(f"{path}: not a sign-off values table")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise ReportError(f"{path}: unparsed value {record['value']!r} for {record['row']}") from None
+            table[(record["row"], record["where"], record["netlist"])] = value
+    return table
+
+
+def write(name: str, kit_label: str, out: Path) -> None:
+    folder = ROOT / "build" / "signoff" / name
+    report = json.loads((folder / "report.json").read_text())
+    values = read_values(folder / "spec" / "values.csv")
+    netlists = sorted({key[2] for key in values})
+    netlist = "extracted" if "extracted" in netlists else netlists[0]
+
+    lines = [
+        f"# gps_lna on {kit_label}: sign-off figures",
+        "",
+        f"Written by `python -m frontmatch.report` from the run `signoff run signoff/{name}.toml`",
+        f"(signoff {report['version']}, verdict {report['verdict']}, commit {commit()}), on the {netlist} netlist.",
+        "A blank cell is a figure that the run did not give.",
+        "",
+        "| Figure | " + " | ".join(CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+    ]
+    for row in ROWS:
+        cells = []
+        for corner in CORNERS:
+            value = values.get((row, corner, netlist))
+            cells.append("" if value is None else f"{value:.3g}")
+        lines.append(f"| {row} | " + " | ".join(cells) + " |")
+    out.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m frontmatch.report")
+    parser.add_argument("--name", required=True, help="configuration name, such as gps_lna_sky130")
+    parser.add_argument("--kit-label", required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        write(arguments.name, arguments.kit_label, arguments.out)
+    except (ReportError, FileNotFoundError, KeyError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
