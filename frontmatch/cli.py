@@ -34,11 +34,29 @@ def command_layout(arguments) -> int:
     design = design_file.load(kit, arguments.design)
     require_tools(LAYOUT_TOOLS)
 
-    from .layout import build as build_layout
+    from . import layout
+    from .checks import spiral_nets
 
     folder = build_dir(kit["name"])
-    written = netlist.write_all(kit, design, folder)
-    build_layout(kit, design, folder / "layout", written)
+    netlist.write_all(kit, design, folder)
+    built = layout.build(design, kit, folder / "layout")
+
+
+    # Own stand-in checks for what sign-off's LVS cannot see
+    failed = []
+    lvs = layout.own_lvs(folder / "layout", design, kit)
+    print(f"own LVS with the spirals removed: {'match' if lvs['pass'] else 'FAIL'}"
+          + ("" if lvs["pass"] else f" ({'; '.join(lvs['reasons'])}, see {lvs.get('log', 'no log')})"))
+    if not lvs["pass"]:
+        failed.append("own LVS")
+    found = spiral_nets.run(built["gds"], kit, design, folder / "layout" / "spiral_nets.json")
+    errors = spiral_nets.failures(found)
+    print("spiral connectivity: " + ("clean" if not errors else "FAIL: " + "; ".join(errors)))
+    if errors:
+        failed.append("spiral connectivity")
+    if failed:
+        print(f"front-match layout: {', '.join(failed)} failed", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -83,7 +101,7 @@ def main(argv=None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (UsageError, kit_file.KitError, design_file.DesignError, ValueError) as error:
+    except (UsageError, kit_file.KitError, design_file.DesignError, ValueError, RuntimeError) as error:
         print(f"front-match: {error}", file=sys.stderr)
         return 2
 

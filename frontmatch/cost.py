@@ -29,6 +29,7 @@ rusage all
 def header(kit: dict, corner: dict, schematic: Path) -> str:
     return "\n".join([
         f".lib {kit['models']['library']} {corner['section']}",
+        f".include {(build_dir(kit['name']) / 'models' / 'spirals.spice').resolve()}",
         f".include {schematic}",
         f".param vdd={corner['vdd']}",
         f".temp {corner['temp']}",
@@ -50,12 +51,13 @@ def rusage(log: str, name: str) -> float:
 
 def measure(kit: dict, design: dict, netlist_path: Path, folder: Path, stop_ns: float = 20.0) -> dict:
     netlist_path = Path(netlist_path).resolve()
+    models = (build_dir(kit["name"]) / "models" / "spirals.spice").resolve()
     if not netlist_path.is_file():
         raise FileNotFoundError(f"no netlist {netlist_path}")
     corner = {"section": "tt", "vdd": kit["vdd"], "temp": 27}
     rows = {}
     for name in netlist.BENCHES:
-        deck = netlist.bench(name, kit, design, own=True, corner=corner, netlist=netlist_path)
+        deck = netlist.bench(name, kit, design, own=True, corner=corner, netlist=netlist_path, models=models)
         seconds, log = timed(deck, folder / name)
         if not ngspice.figures(log):
             raise ngspice.SimulationError(f"bench {name} printed no figure")

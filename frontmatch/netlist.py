@@ -21,9 +21,7 @@ def render(template: str, **values) -> str:
 
 
 def schematic(kit: dict, design: dict) -> str:
-    # The spiral models sit in the same file, because sign-off takes every subcircuit that the
-    # cell uses from its schematic
-    return render("gps_lna.spice.j2", kit=kit, design=design) + "\n" + spiral_models(kit, design)
+    return render("gps_lna.spice.j2", kit=kit, design=design)
 
 
 def spiral_models(kit: dict, design: dict) -> str:
@@ -31,11 +29,11 @@ def spiral_models(kit: dict, design: dict) -> str:
 
 
 def bench(name: str, kit: dict, design: dict, own: bool = False, corner: dict | None = None,
-          netlist: Path | None = None) -> str:
+          netlist: Path | None = None, models: Path | None = None) -> str:
     if name not in BENCHES:
         raise ValueError(f"unknown bench '{name}' (benches: {', '.join(BENCHES)})")
     return render(f"bench_{name}.sp.j2", kit=kit, design=design, band=BAND, own=own,
-                  corner=corner or {}, netlist=netlist)
+                  corner=corner or {}, netlist=netlist, models=models)
 
 
 def write_all(kit: dict, design: dict, folder: Path) -> dict[str, Path]:

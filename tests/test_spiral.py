@@ -32,6 +32,12 @@ def own_design(entries: dict) -> dict:
     return {"cell": "gps_lna", "spiral": entries}
 
 
+def instance(kit: dict, entry: dict) -> str:
+    unit = kit["devices"]["size_suffix"]
+    return (f"inductor w={entry['width_um']}{unit} s={entry['spacing_um']}{unit} d={entry['outer_um']}{unit} "
+            f"nr_r={entry['turns']}")
+
+
 def simulate(kit: dict, design: dict, header: list[str], instances: list[str], folder, temp_c: float = 27.0) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "spirals.spice").write_text(netlist.spiral_models(kit, design))
@@ -114,7 +120,7 @@ def test_area_capacitance_matches_magic(name, magic):
 
 def test_sky130_reactance(sky130, sky130_design, tmp_path):
     spirals = model.design_spirals(sky130, sky130_design)
-    instances = ["spiral_sq turns=4 width=10u spacing=2u dout=250u"] + [f"gps_lna_{name.lower()}" for name in spirals]
+    instances = [instance(sky130, HAND_ENTRY)] + [instance(sky130, entry) for entry in sky130_design["spiral"].values()]
     found = simulate(sky130, sky130_design, [f".lib {sky130['models']['library']} tt"], instances, tmp_path)
     for index, spiral in enumerate([HAND, *spirals.values()]):
         assert found[f"l{index}"] == pytest.approx(model.wheeler_inductance(spiral), rel=0.10)
@@ -130,7 +136,7 @@ def test_sky130_hot_high_resistance(sky130, sky130_design, tmp_path):
     # by dw = -sw_m5_dw/2 - m5_dw/2 = 0.085 + 0.045 = 0.13 um an edge at the high corner:
     # 0.032 x 3264 / (10 - 0.26) x (1 + 3.5e-3 x 73 - 7.5e-7 x 73^2) = 10.72361 x 1.251503 = 13.4206 ohm
     found = simulate(sky130, sky130_design, [f".lib {sky130['models']['library']} hh"],
-                     ["spiral_sq turns=4 width=10u spacing=2u dout=250u"], tmp_path, temp_c=100.0)
+                     [instance(sky130, HAND_ENTRY)], tmp_path, temp_c=100.0)
     assert found["r0"] == pytest.approx(13.4206, rel=1e-4)
     assert found["r0"] == pytest.approx(python, rel=1e-3)
 
@@ -139,7 +145,7 @@ def test_sg13g2_reactance(sg13g2, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     design = own_design({"Lg": HAND_ENTRY})
     header = [f".lib {kit_file.expand(sg13g2['models']['resistor_library'])} res_typ"]
-    found = simulate(sg13g2, design, header, ["gps_lna_lg"], tmp_path)
+    found = simulate(sg13g2, design, header, [instance(sg13g2, HAND_ENTRY)], tmp_path)
     assert found["l0"] == pytest.approx(model.wheeler_inductance(model.from_design(HAND_ENTRY, sg13g2)), rel=0.10)
 
 
@@ -153,14 +159,14 @@ def test_sg13g2_hot_resistance(sg13g2, tmp_path, monkeypatch, corner, sheet):
 
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     header = [f".lib {kit_file.expand(sg13g2['models']['resistor_library'])} res_{corner}"]
-    found = simulate(sg13g2, own_design({"Lg": HAND_ENTRY}), header, ["gps_lna_lg"], tmp_path, temp_c=100.0)
+    found = simulate(sg13g2, own_design({"Lg": HAND_ENTRY}), header, [instance(sg13g2, HAND_ENTRY)], tmp_path,
+                     temp_c=100.0)
     assert found["r0"] == pytest.approx(hand, rel=1e-4)
 
 
-def test_rendered_wrappers(sky130, sky130_design):
+def test_rendered_model(sky130, sky130_design):
     text = netlist.spiral_models(sky130, sky130_design)
-    for name in sky130_design["spiral"]:
-        assert f".subckt gps_lna_{name.lower()} p1 p2 sub\n" in text
+    assert ".subckt inductor p1 p2 sub " in text
     assert " m=" not in text.lower()
 
 

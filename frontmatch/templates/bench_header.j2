@@ -1,5 +1,6 @@
 {%- if own %}
 .lib {{ kit.models.library }} {{ corner.section }}
+.include {{ models }}
 .include {{ netlist }}
 .param vdd={{ corner.vdd }}
 .temp {{ corner.temp }}

@@ -8,6 +8,11 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ kit.devices[m.kind] }} L={{ m.len
 {%- set c = design.cap[name] -%}
 X{{ name }} {{ top }} {{ bottom }} {{ kit.devices.mim }} W={{ c.width_um }} L={{ c.length_um }} m={{ c.units }}
 {%- endmacro -%}
+{%- macro spiral(name, a, b) -%}
+{%- set l = design.spiral[name] -%}
+{%- set u = kit.devices.size_suffix %}
+X{{ name }} {{ a }} {{ b }} VSS inductor w={{ l.width_um }}{{ u }} s={{ l.spacing_um }}{{ u }} d={{ l.outer_um }}{{ u }} nr_r={{ l.turns }}
+{%- endmacro -%}
 {%- macro res(name, a, b) -%}
 {%- set r = design.res[name] -%}
 X{{ name }} {{ a }} {{ b }} VSS {{ kit.devices.resistor }} L={{ r.length_um }} m={{ r.units }}
@@ -23,21 +28,21 @@ X{{ name }} {{ a }} {{ b }} VSS {{ kit.devices.resistor }} L={{ r.length_um }} m
 {{ mim('Ccas', 'IBIAS', 'VSS') }}
 
 * input network
-X{{ 'Lg' }} RFIN G VSS {{ design.cell }}_lg
-{{ mim('C1', 'G', 'G1') }}
-{{ mim('C3', 'G', 'G3') }}
+{{ spiral('Lg', 'RFIN', 'G') }}
+{{ mim('C1', 'G1', 'G') }}
+{{ mim('C3', 'G3', 'G') }}
 {{ res('Rb', 'VB', 'G1') }}
 {{ mim('Cex', 'G1', 'S') }}
 
 * transconductors and cascode
 {{ mos('M1', 'A', 'G1', 'S', 'VSS') }}
-X{{ 'Ls' }} S VSS VSS {{ design.cell }}_ls
+{{ spiral('Ls', 'S', 'VSS') }}
 {{ mos('M2', 'OUT', 'IBIAS', 'A', 'VSS') }}
 {{ mos('M3', 'OUT', 'G3', 'VDD', 'VDD') }}
 {{ res('Rf', 'OUT', 'G3') }}
 
 * tank and output
-X{{ 'Ld' }} OUT T VSS {{ design.cell }}_ld
+{{ spiral('Ld', 'OUT', 'T') }}
 {{ mim('Cb', 'T', 'VSS') }}
 {{ mim('Ct', 'OUT', 'VSS') }}
 {{ mim('Co', 'OUT', 'RFOUT') }}

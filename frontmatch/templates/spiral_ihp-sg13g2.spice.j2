@@ -1,5 +1,5 @@
-* {{ design.cell }} spirals on {{ kit.name }}: lumped pi model on {{ kit.spiral.metal }}
-* Rendered by front-match from frontmatch/templates/spiral_ihp-sg13g2.spice.j2 and designs/{{ kit.name }}.toml; do not edit.
+* Spiral inductor model on {{ kit.name }}: lumped pi model on {{ kit.spiral.metal }}
+* Rendered by front-match from frontmatch/templates/spiral_ihp-sg13g2.spice.j2; do not edit.
 {%- set metal = kit.spiral %}
 {%- set key = metal.corner_parameter %}
 {%- set low, typ, high = metal.corner_parameter_low, metal.corner_parameter_typ, metal.corner_parameter_high %}
@@ -15,21 +15,16 @@
 .model spiral_tm2 r rsh={spiral_tm2_rsh} tc1={{ metal.tc1 }} tc2={{ metal.tc2 }} tnom={{ metal.tref_c }}
 
 * Modified Wheeler inductance for an octagonal spiral, with the centre-line length of frontmatch/spiral.py
-.subckt spiral_oct p1 p2 sub turns=1 width={{ metal.min_width_um }}u spacing={{ metal.min_spacing_um }}u dout=100u
+* Parameters are the drawn geometry: width w, spacing s, outer diameter d (all in metres) and turns nr_r.
+.subckt inductor p1 p2 sub w={{ metal.min_width_um }}u s={{ metal.min_spacing_um }}u d=100u nr_r=1
 .param mu0 = 1.25663706143592e-6
-.param din = {dout - 2*(turns*width + (turns - 1)*spacing)}
-.param davg = {(dout + din)/2}
-.param rho = {(dout - din)/(dout + din)}
-.param lcentre = {8*(sqrt(2) - 1)*turns*davg}
-.param carea = {8.8541878128e-12*{{ metal.oxide_er }}/{{ metal.oxide_height_um }}e-6*width*lcentre}
-L1 p1 mid {2.25*mu0*turns*turns*davg/(1 + 3.55*rho)}
-R1 mid p2 spiral_tm2 w={width} l={lcentre}
+.param din = {d - 2*(nr_r*w + (nr_r - 1)*s)}
+.param davg = {(d + din)/2}
+.param rho = {(d - din)/(d + din)}
+.param lcentre = {8*(sqrt(2) - 1)*nr_r*davg}
+.param carea = {8.8541878128e-12*{{ metal.oxide_er }}/{{ metal.oxide_height_um }}e-6*w*lcentre}
+L1 p1 mid {2.25*mu0*nr_r*nr_r*davg/(1 + 3.55*rho)}
+R1 mid p2 spiral_tm2 w={w} l={lcentre}
 C1 p1 sub {carea/2}
 C2 p2 sub {carea/2}
-.ends spiral_oct
-{%- for name, entry in design.spiral.items() %}
-
-.subckt {{ design.cell }}_{{ name | lower }} p1 p2 sub
-X1 p1 p2 sub spiral_oct turns={{ entry.turns }} width={{ entry.width_um }}u spacing={{ entry.spacing_um }}u dout={{ entry.outer_um }}u
-.ends {{ design.cell }}_{{ name | lower }}
-{%- endfor %}
+.ends inductor

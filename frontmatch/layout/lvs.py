@@ -1,0 +1,127 @@
+import os
+import re
+import subprocess
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import jinja2
+
+from ..paths import TEMPLATES
+from .floorplan import PORTS, STANDIN_PORTS
+
+
+def schematic(design: dict, kit: dict) -> str:
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
+    return environment.get_template(f"{design['cell']}.spice.j2").render(design=design, kit=kit)
+
+
+def standin_schematic(text: str, cell: str) -> str:
+    """The schematic without its spirals, whose nets become ports."""
+    added = [net for pair in STANDIN_PORTS.values() for net in pair if net not in PORTS]
+    spirals = {f"X{name}" for name in STANDIN_PORTS}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in spirals:
+            continue
+        if words[:2] == [".subckt", cell]:
+            line = " ".join(words + added)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def own_lvs(outdir: Path, design: dict, kit: dict) -> dict:
+    """Netgen of the stand-in layout against the stand-in schematic. Anything that keeps the
+    comparison from running or being read counts as a failure."""
+    cell = design["cell"]
+    outdir = Path(outdir).resolve()
+    folder = outdir / "run" / "lvs"
+    folder.mkdir(parents=True, exist_ok=True)
+    result = {"pass": False, "reasons": []}
+    layout = outdir / f"{cell}_standin.spice"
+    setup = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    for path in (layout, setup):
+        if not path.is_file():
+            result["reasons"].append(f"missing {path}")
+    if result["reasons"]:
+        return result
+
+    compared = folder / f"{cell}_standin_layout.spice"
+    text, dropped = drop_shorted_dummies(layout.read_text(), cell)
+    compared.write_text(text)
+    result["dropped_dummies"] = dropped
+    layout = compared
+
+    reference = folder / f"{cell}_standin_schematic.spice"
+    reference.write_text(standin_schematic(schematic(design, kit), cell))
+    report = folder / "lvs.out"
+    for stale in (report, folder / "lvs.json"):
+        stale.unlink(missing_ok=True)
+    command = ["netgen", "-batch", "lvs", f"{layout} {cell}", f"{reference} {cell}", str(setup), str(report), "-json"]
+    (folder / "netgen.cmd").write_text(" ".join(f"'{c}'" for c in command) + "\n")
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = run.stdout + run.stderr
+    (folder / "netgen.log").write_text(log)
+    result["log"] = str(folder / "netgen.log")
+    if run.returncode != 0:
+        result["reasons"].append(f"netgen exit {run.returncode}")
+    if re.search(r"^(Error|.*error:)", log, re.MULTILINE | re.IGNORECASE):
+        result["reasons"].append("netgen reported an error")
+    if not report.is_file():
+        result["reasons"].append("no report")
+        return result
+
+    text = report.read_text()
+    verdicts = re.findall(r"^Final result: (.*)$", text, re.MULTILINE)
+    if not verdicts:
+        result["reasons"].append("no final result in the report")
+    result["devices_match"] = bool(verdicts) and verdicts[-1].startswith("Circuits match uniquely")
+    result["pins_match"] = "Cell pin lists are equivalent" in text and "failed pin matching" not in text
+    result["properties_match"] = "Property errors were found" not in text
+    for key, reason in (("devices_match", "netlists do not match"), ("pins_match", "pins do not match"),
+                        ("properties_match", "device sizes differ")):
+        if not result[key]:
+            result["reasons"].append(reason)
+    result["pass"] = not result["reasons"]
+    return result
+
+
+def drop_shorted_dummies(text: str, cell: str) -> tuple[str, list[str]]:
+    """Removes transistor instances of the top cell whose every terminal is on one net.
+    Netgen keeps them, and the sign-off's LVS drops them in the same way."""
+    joined = re.sub(r"\n\+", " ", text)
+    kept, dropped, inside = [], [], False
+    for line in joined.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].upper().startswith("X"):
+            nodes, model = words[1:-1], words[-1]
+            if re.match(r"sky130_fd_pr__[np]fet_", model) and len(set(nodes)) == 1:
+                dropped.append(words[0])
+                continue
+        kept.append(line)
+    return "\n".join(kept) + "\n", dropped
+
+
+def spiral_shorts(path: Path) -> dict[str, bool]:
+    """For the drawn layout, whose spiral terminals carry net labels: whether Magic's flat
+    netlist has lost one of the two names of each spiral, that is, joined them."""
+    nodes = set()
+    for line in path.read_text().splitlines():
+        if line[:1] in "XxCcRrMm" and not line.startswith("*"):
+            nodes.update(word for word in line.split()[1:] if "=" not in word)
+        elif line.lower().startswith(".subckt"):
+            nodes.update(line.split()[2:])
+    return {name: not (p1 in nodes and p2 in nodes) for name, (p1, p2) in STANDIN_PORTS.items()}
+
+
+def count_markers(report: Path) -> dict[str, int]:
+    counts: dict[str, int] = {}
+    root = ElementTree.parse(report).getroot()
+    for item in root.iter("item"):
+        category = item.findtext("category", "").strip("'")
+        counts[category] = counts.get(category, 0) + 1
+    return dict(sorted(counts.items()))

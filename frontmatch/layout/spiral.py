@@ -1,0 +1,112 @@
+from dataclasses import dataclass
+
+from .geometry import Box, CellPlan
+
+KEEPOUT_UM = 20.0
+RING_GAP_UM = 4.0
+
+
+@dataclass
+class Spiral:
+    name: str
+    cell: str
+    turns: int
+    width: float
+    spacing: float
+    outer: float
+    keepout: float = KEEPOUT_UM
+
+    def half_side(self, ring: int) -> float:
+        """Half side of the centre line of ring `ring`, counted from the outside."""
+        return self.outer / 2 - self.width / 2 - ring * (self.width + self.spacing)
+
+    @property
+    def inner(self) -> float:
+        return self.outer - 2 * self.turns * (self.width + self.spacing) + 2 * self.spacing
+
+    @property
+    def ring_half(self) -> float:
+        return self.outer / 2 + self.keepout
+
+    @property
+    def pad_y(self) -> float:
+        return self.ring_half + self.width / 2 + 2.0
+
+    @property
+    def terminals(self) -> dict[str, tuple[float, float]]:
+        return {
+            "p1": (-self.half_side(0), self.pad_y),
+            "p2": (-self.half_side(self.turns), self.pad_y),
+        }
+
+    def path(self) -> list[tuple[float, float]]:
+        points = [(-self.half_side(0), self.half_side(0))]
+        for ring in range(self.turns):
+            a, inner = self.half_side(ring), self.half_side(ring + 1)
+            points += [(a, a), (a, -a), (-a, -a), (-a, inner)]
+        end = self.half_side(self.turns)
+        points.append((-end, end))
+        return points
+
+
+def check(spiral: Spiral, kit: dict) -> None:
+    rules = kit["spiral"]
+    if spiral.width < rules["min_width_um"] or spiral.spacing < rules["min_spacing_um"]:
+        raise ValueError(f"{spiral.name}: width or spacing under the {rules['metal']} minimum")
+    if spiral.inner < 4 * spiral.width:
+        raise ValueError(f"{spiral.name}: {spiral.turns} turns leave an inner side of {spiral.inner:.1f} um")
+
+
+def draw(spiral: Spiral) -> CellPlan:
+    plan = CellPlan(spiral.cell)
+    w = spiral.width
+    p1, p2 = spiral.terminals["p1"], spiral.terminals["p2"]
+
+    # pads
+    pad1 = plan.add("m5", Box.around(*p1, w))
+    pad2 = plan.add("m5", Box.around(*p2, w))
+    plan.label("p1", "m5", pad1, 1)
+    plan.label("p2", "m5", pad2, 2)
+
+    # substrate ring at the edge of the keep-out
+    ring_top = tap_ring(plan, spiral.ring_half, RING_GAP_UM)
+    plan.label("sub", "li", ring_top, 3)
+
+    # turns
+    points = spiral.path()
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        plan.wire("m5", x1, y1, x2, y2, w)
+    plan.wire("m5", p1[0], p1[1], p1[0], spiral.half_side(0), w)
+
+    # underpass from the inner end
+    inner = points[-1]
+    plan.wire("m4", inner[0], inner[1], p2[0], p2[1], w)
+    plan.add("via4", Box.around(*inner, w - 0.4))
+    plan.add("via4", Box.around(*p2, w - 0.4))
+    return plan
+
+
+def tap_ring(plan: CellPlan, half: float, gap: float) -> Box:
+    """Substrate tap ring centred on the origin, opened at the middle of its lower side."""
+    top = None
+    sides = [
+        (-half, half, half, half),
+        (-half, -half, -half, half),
+        (half, -half, half, half),
+        (-half, -half, -gap / 2, -half),
+        (gap / 2, -half, half, -half),
+    ]
+    for x1, y1, x2, y2 in sides:
+        line = Box(x1, y1, x2, y2).grown(0.085)
+        contact = shortened(line, 0.3)
+        plan.add("li", line)
+        plan.add("psc", contact)
+        plan.add("psd", line)
+        top = top or line
+    return top
+
+
+def shortened(line: Box, amount: float) -> Box:
+    if line.width > line.height:
+        return Box(line.x1 + amount, line.y1, line.x2 - amount, line.y2)
+    return Box(line.x1, line.y1 + amount, line.x2, line.y2 - amount)

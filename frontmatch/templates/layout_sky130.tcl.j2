@@ -1,0 +1,77 @@
+# {{ cell }} layout ({{ view }} view), rendered by front-match
+{%- macro shapes(plan) %}
+{%- for layer, box in plan.paint %}
+box values {{ box.x1 }}um {{ box.y1 }}um {{ box.x2 }}um {{ box.y2 }}um
+paint {{ layer }}
+{%- endfor %}
+{%- for label in plan.labels %}
+box values {{ label.box.x1 }}um {{ label.box.y1 }}um {{ label.box.x2 }}um {{ label.box.y2 }}um
+label {{ label.text }} c {{ label.layer }}
+{%- if label.port is not none %}
+port make {{ label.port }}
+port use {{ label.use }}
+{%- endif %}
+{%- endfor %}
+{%- endmacro %}
+drc off
+snap internal
+
+# device cells
+{% for key, generator, parameters in gencells -%}
+set made [magic::gencell_makecell sky130::{{ generator }}{% for name, value in parameters.items() %} {{ name }} {{ value }}{% endfor %}]
+if {$made ne "{{ names[key] }}"} { error "{{ key }}: generator made $made, expected {{ names[key] }}" }
+{% endfor %}
+{%- for spiral in spirals %}
+# spiral {{ spiral.name }}
+cellname create {{ spiral.name }}
+load {{ spiral.name }}
+{{- shapes(spiral) }}
+save {{ spiral.name }}
+{% endfor %}
+# top cell
+cellname create {{ cell }}
+load {{ cell }}
+{%- for instance in top.instances %}
+getcell {{ instance.cell }} {{ instance.orient }} child 0 0 parent {{ instance.x }}um {{ instance.y }}um
+identify {{ instance.name }}
+{%- endfor %}
+select clear
+{{- shapes(top) }}
+select top cell
+save {{ cell }}
+writeall force
+
+{%- if view == "drawn" %}
+
+# streams and abstract
+gds write {{ cell }}.gds
+lef write {{ cell }}
+
+# full rule check
+drc style drc(full)
+drc on
+select top cell
+drc check
+drc catchup
+set report [open drc_magic.txt w]
+puts $report "total [drc list count total]"
+foreach {why boxes} [drc listall why] {
+    puts $report "rule [llength $boxes] $why"
+    foreach box [lrange $boxes 0 2] { puts $report "  at $box" }
+}
+close $report
+drc off
+{%- endif %}
+
+# extraction
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o {{ cell }}_lvs.spice
+ext2spice hierarchy off
+ext2spice subcircuits top on
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice merge none
+ext2spice -o {{ cell }}_c.spice
+quit -noprompt

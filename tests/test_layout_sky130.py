@@ -1,0 +1,127 @@
+import json
+import re
+import tomllib
+
+import pytest
+
+from frontmatch import kit as kits
+from frontmatch.layout import assembly, geometry, lvs, sky130
+from frontmatch.paths import ROOT
+
+
+
+@pytest.fixture(scope="module")
+def design() -> dict:
+    return tomllib.loads((ROOT / "designs" / "sky130.toml").read_text())
+
+
+@pytest.fixture(scope="module")
+def kit() -> dict:
+    return kits.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def cells(design, kit, tmp_path_factory):
+    return sky130.probe(design, kit, tmp_path_factory.mktemp("layout") / "cells")
+
+
+def schematic_devices(design: dict, kit: dict) -> set[str]:
+    text = lvs.schematic(design, kit)
+    return {line.split()[0][1:] for line in text.splitlines() if line.startswith("X")}
+
+
+def test_script_places_every_schematic_device(design, kit, cells):
+    names, geometry_ = cells
+    script, layout = sky130.render(design, kit, "drawn", names, geometry_)
+
+    placed = set(re.findall(r"^identify (\S+)$", script, re.MULTILINE))
+    expected = schematic_devices(design, kit)
+    for name in expected:
+        halves = {f"{name}a", f"{name}b"}
+        assert name in placed or halves <= placed, f"{name} is not placed"
+    for spiral in ("lg", "ls", "ld"):
+        assert f"cellname create {design['cell']}_{spiral}" in script
+    for port in ("RFIN", "RFOUT", "IBIAS", "VDD", "VSS"):
+        assert re.search(rf"^label {port} c m\d$\nport make \d", script, re.MULTILINE), port
+
+
+def test_rows_are_common_centroid_with_dummies(design, kit, cells):
+    names, geometry_ = cells
+    layout = assembly.build(design, geometry_, "drawn")
+    x = {i.name: i.x for i in layout.top.instances}
+
+    assert x["D1L"] < x["M1a"] < x["MB1"] < x["M1b"] < x["D1R"]
+    assert x["D2L"] < x["M2a"] < x["MB2"] < x["M2b"] < x["D2R"]
+    assert x["D3L"] < x["M3"] < x["D3R"]
+    assert abs(x["MB1"]) < 1e-6 and abs(x["MB2"]) < 1e-6
+    assert not geometry.shorts(layout.top)
+
+
+def test_spirals_follow_the_design(design, kit, cells):
+    names, geometry_ = cells
+    layout = assembly.build(design, geometry_, "drawn")
+    for name, spiral in layout.spirals.items():
+        values = design["spiral"][name]
+        assert spiral.turns == values["turns"]
+        assert spiral.width == values["width_um"]
+        assert spiral.spacing == values["spacing_um"]
+        turns = [box for layer, box in layout.spiral_cells[name].paint if layer == "m5"]
+        outer = max(box.x2 for box in turns) - min(box.x1 for box in turns)
+        assert outer == pytest.approx(values["outer_um"], abs=0.01)
+
+
+@pytest.mark.layout
+def test_build_passes_own_lvs(design, kit, tmp_path):
+    result = sky130.build(design, kit, tmp_path)
+    assert result["gds"].is_file()
+    assert all(result["shorts"].values()), "a drawn spiral no longer joins its terminals in Magic"
+
+    extracted = result["extracted"].read_text()
+    assert re.search(r"^\.subckt gps_lna RFIN RFOUT IBIAS VDD VSS$", extracted, re.MULTILINE)
+    for name, entry in design["spiral"].items():
+        line = (f"X{name} \\S+ \\S+ VSS inductor w={entry['width_um']} s={entry['spacing_um']} "
+                f"d={entry['outer_um']} nr_r={entry['turns']}$")
+        assert re.search(rf"^{line}", extracted, re.MULTILINE), name
+
+    facts = json.loads((tmp_path / "spirals.json").read_text())
+    assert set(facts["spirals"]) == {"Lg", "Ls", "Ld"}
+
+    verdict = lvs.own_lvs(tmp_path, design, kit)
+    assert verdict["pass"], verdict["reasons"]
+
+
+def test_own_lvs_fails_without_a_layout(design, kit, tmp_path):
+    verdict = lvs.own_lvs(tmp_path, design, kit)
+    assert not verdict["pass"]
+    assert any("missing" in reason for reason in verdict["reasons"])
+
+
+def test_standin_schematic_drops_spirals(design, kit):
+    text = lvs.standin_schematic(lvs.schematic(design, kit), design["cell"])
+    assert not re.search(r"^XL[gsd] ", text, re.MULTILINE)
+    header = re.search(r"^\.subckt gps_lna (.*)$", text, re.MULTILINE).group(1).split()
+    assert header == ["RFIN", "RFOUT", "IBIAS", "VDD", "VSS", "G", "S", "OUT", "T"]
+
+
+def test_shorted_dummies_are_dropped():
+    text = "\n".join([
+        ".subckt gps_lna A B VSS",
+        "XD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_ABC",
+        "XM1 A B VSS VSS sky130_fd_pr__nfet_01v8_DEF",
+        "XC1 VSS VSS sky130_fd_pr__cap_mim_m3_1_GHI",
+        ".ends",
+    ])
+    kept, dropped = lvs.drop_shorted_dummies(text, "gps_lna")
+    assert dropped == ["XD1"]
+    assert "XM1" in kept and "XC1" in kept
+
+
+def test_parallel_fingers_keep_their_junction_area():
+    lines = [
+        "X0 A G S B sky130_fd_pr__nfet_01v8 ad=2 pd=8 as=0 ps=0 w=5 l=0.15",
+        "X1 S G A B sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=0 ps=0 w=5 l=0.15",
+        "C0 A S 1f",
+    ]
+    merged = sky130.merge_parallel(lines).splitlines()
+    assert merged[0] == "X0 A G S B sky130_fd_pr__nfet_01v8 ad=1 as=0 pd=4 ps=0 l=0.15 w=5 m=2"
+    assert merged[1] == "C0 A S 1f"
