@@ -20,15 +20,17 @@ pending entry that holds it.
      - M3's gate branch (Cgs3 and the Miller part of Cgd3) returns to VDD outside the Ls loop, so
        Re(Zin) = gm1 Ls C1'/(C1'+C3')^2, 17 to 24 ohm with the first numbers instead of 50.
      - serious
-     - The hand sizing in designs/sky130.toml computes Re(Zin) with the M3 branch in shunt, and
-       Ls, Lg and Cex were trimmed together against the schematic's Zin.
+     - designs/sky130.toml computes Re(Zin) with the M3 branch in shunt, and Ls, Lg, C3 and Cex
+       were trimmed together against the whole input network with the extraction's wiring
+       capacitance.
      - S11 at every corner in ``signoff run`` on the extraction. The sizing test against a hand
        Re(Zin) comes with ``size`` (front-match:size:sky130).
    * - R2
      - With 100 to 200 ohm at OUT the -20 dBm input needs 0.20 to 0.36 V peak there, which the
        1.2 V stack cannot take at ss_0.
      - serious
-     - The output network presents a low resistance at OUT and the two-tone bench drives -35 dBm.
+     - The plan presents 50 to 75 ohm at OUT. The first SKY130 sizing presents about 147 ohm
+       there for gain, which the 1.8 V stack may take, and the two-tone bench will drive -35 dBm.
      - The p1db and twotone benches (pending rows gps_lna_*:spec:iip3_dbm and p1db_dbm). On
        SG13G2 the headroom check comes with its first block.
    * - R3
@@ -49,10 +51,12 @@ pending entry that holds it.
    * - R5
      - A drawn spiral may read as a wire that shorts its terminals in LVS.
      - serious
-     - The first sign-off run on each kit shows what LVS does with the spiral. Where it cannot see
-       a device, a 'tool:' row and the own stand-in LVS (spirals removed, terminals as ports)
-       cover it.
-     - ``signoff run`` lvs item and the own stand-in LVS test in tests/test_layout_sky130.py.
+     - Seen on SKY130: Magic joins RFIN with G, S with VSS and OUT with T, and signoff's lvs
+       cannot take the spirals (doc/sky130_first_block.md). The lvs item has a 'tool:' row, and
+       the own stand-in LVS (spirals removed, terminals as ports) and the spiral connectivity
+       check cover it.
+     - ``front-match layout`` on every CI run, tests/test_layout_sky130.py and
+       tests/test_spiral_nets.py. SG13G2 comes with its first block.
    * - R6
      - Below 0.5 GHz both ports are nearly lossless while S21 is -5 to +4 dB, so K falls to 0.49
        to 0.98 with large Rb and Rf.
@@ -77,7 +81,8 @@ pending entry that holds it.
        time on 2 cores.
      - serious
      - Short forms for sign-off and a cost table measured on the extraction.
-     - doc/cost_sky130.rst and the CI wall time in the closing note of each landing.
+     - The cost table in doc/sky130_first_block.md and the CI wall time in the closing note of
+       each landing.
    * - R10
      - Typical sheet resistance only, so the Lg loss at ss_100 is half its real value and NF
        reads about 0.7 dB low.
@@ -105,7 +110,11 @@ pending entry that holds it.
      - A connectivity check on the GDS with the spirals present: each spiral conducts from
        terminal to terminal, splits in two when cut at its underpass via, and touches no other
        net.
-     - Not built yet (front-match:layout:spiral_connectivity).
+     - The spiral connectivity check (frontmatch/checks/spiral_nets.py), run by
+       ``front-match layout``, and its cases in tests/test_spiral_nets.py (a missing underpass
+       via, a met4 wire across the underpass, a via below it, a met5 wire touching a turn, a
+       missing spiral cell). A bridge between two turns is a listed miss there and is left to
+       the geometry check (front-match:layout:geometry_check).
    * - S2
      - The geometry check compares turns, width and spacing but not the outer diameter, so a
        spiral drawn 342 um across instead of 250 um (9.8 nH instead of 5.9 nH) passes, and S11
