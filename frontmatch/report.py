@@ -8,6 +8,7 @@ from pathlib import Path
 from .paths import ROOT
 
 ROWS = ("s11_db", "s21_db", "s22_db", "s12_db", "nf_db", "k_min", "delta_max", "idd_ma")
+MISMATCH = ("s11_mc", "s21_mc", "nf_mc", "idd_mc")
 CORNERS = ("tt_27", "ss_0", "ss_100", "ff_0", "ff_100", "sf_0", "sf_100", "fs_0", "fs_100")
 
 
@@ -41,6 +42,14 @@ def read_values(path: Path) -> dict:
     return table
 
 
+def spread(values: dict, row: str, netlist: str) -> tuple[int, float, float] | None:
+    samples = [value for (name, where, source), value in values.items()
+               if name == row and source == netlist and " sample " in where]
+    if not samples:
+        return None
+    return len(samples), min(samples), max(samples)
+
+
 def write(name: str, kit_label: str, out: Path) -> None:
     folder = ROOT / "build" / "signoff" / name
     report = json.loads((folder / "report.json").read_text())
@@ -64,6 +73,16 @@ def write(name: str, kit_label: str, out: Path) -> None:
             value = values.get((row, corner, netlist))
             cells.append("" if value is None else f"{value:.3g}")
         lines.append(f"| {row} | " + " | ".join(cells) + " |")
+
+    lines += ["", "Mismatch samples of the same run, least and greatest:", "",
+              "| Figure | Samples | Least | Greatest |", "|---|---|---|---|"]
+    for row in MISMATCH:
+        found = spread(values, row, netlist)
+        if found is None:
+            lines.append(f"| {row} |  |  |  |")
+        else:
+            count, least, greatest = found
+            lines.append(f"| {row} | {count} | {least:.3g} | {greatest:.3g} |")
     out.write_text("\n".join(lines) + "\n")
 
 

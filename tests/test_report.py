@@ -26,3 +26,15 @@ def test_unparsed_value_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\ns11_db,tt_27,-14.6 dB,dB,extracted\n")
     with pytest.raises(report.ReportError, match="unparsed"):
         report.read_values(path)
+
+
+@pytest.mark.parametrize("order", [(5.31, 4.29), (4.29, 5.31)])
+def test_mismatch_spread_takes_least_and_greatest(order):
+    values = {("idd_mc", f"tt_27 sample {i + 1}", "layout"): value for i, value in enumerate(order)}
+    values[("idd_mc", "tt_27", "layout")] = 9.0
+    values[("idd_mc", "tt_27 sample 3", "extracted")] = 7.0
+    assert report.spread(values, "idd_mc", "layout") == (2, 4.29, 5.31)
+
+
+def test_mismatch_spread_without_samples_is_none():
+    assert report.spread({("idd_ma", "tt_27", "layout"): 4.7}, "idd_mc", "layout") is None
