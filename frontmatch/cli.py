@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import design as design_file
 from . import kit as kit_file
-from . import netlist
+from . import netlist, stamp
 from .paths import ROOT, build_dir
 
 NOT_BUILT = {
@@ -38,6 +38,7 @@ def command_layout(arguments) -> int:
     from .checks import spiral_nets
 
     folder = build_dir(kit["name"])
+    stamp.write(folder)
     netlist.write_all(kit, design, folder)
     built = layout.build(design, kit, folder / "layout")
 

@@ -1,11 +1,11 @@
 import argparse
 import csv
 import json
-import subprocess
 import sys
 from pathlib import Path
 
-from .paths import ROOT
+from . import stamp
+from .paths import ROOT, build_dir
 
 ROWS = ("s11_db", "s21_db", "s22_db", "s12_db", "nf_db", "k_min", "delta_max", "idd_ma")
 MISMATCH = ("s11_mc", "s21_mc", "nf_mc", "idd_mc")
@@ -14,15 +14,6 @@ CORNERS = ("tt_27", "ss_0", "ss_100", "ff_0", "ff_100", "sf_0", "sf_100", "fs_0"
 
 class ReportError(ValueError):
     pass
-
-
-def commit() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise ReportError("not in a git checkout")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def read_values(path: Path) -> dict:
@@ -50,10 +41,11 @@ def spread(values: dict, row: str, netlist: str) -> tuple[int, float, float] | N
     return len(samples), min(samples), max(samples)
 
 
-def write(name: str, kit_label: str, out: Path) -> None:
+def write(name: str, kit: str, kit_label: str, out: Path) -> None:
     folder = ROOT / "build" / "signoff" / name
     report = json.loads((folder / "report.json").read_text())
     values = read_values(folder / "spec" / "values.csv")
+    built_at = stamp.read(build_dir(kit))
     netlists = sorted({key[2] for key in values})
     netlist = "extracted" if "extracted" in netlists else netlists[0]
 
@@ -61,7 +53,7 @@ def write(name: str, kit_label: str, out: Path) -> None:
         f"# gps_lna on {kit_label}: sign-off figures",
         "",
         f"Written by `python -m frontmatch.report` from the run `signoff run signoff/{name}.toml`",
-        f"(signoff {report['version']}, verdict {report['verdict']}, commit {commit()}), on signoff's {netlist!r} netlist,",
+        f"(signoff {report['version']}, verdict {report['verdict']}, build of commit {built_at}), on signoff's {netlist!r} netlist,",
         "which is the configuration's `extracted` netlist where one is given.",
         "A blank cell is a figure that the run did not give.",
         "",
@@ -90,12 +82,13 @@ def write(name: str, kit_label: str, out: Path) -> None:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m frontmatch.report")
     parser.add_argument("--name", required=True, help="configuration name, such as gps_lna_sky130")
+    parser.add_argument("--kit", required=True, help="kit whose build the run read, such as sky130")
     parser.add_argument("--kit-label", required=True)
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.name, arguments.kit_label, arguments.out)
-    except (ReportError, FileNotFoundError, KeyError) as error:
+        write(arguments.name, arguments.kit, arguments.kit_label, arguments.out)
+    except (ReportError, FileNotFoundError, KeyError, ValueError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,6 +1,6 @@
 import pytest
 
-from frontmatch import report
+from frontmatch import report, stamp
 
 
 def test_values_are_read(tmp_path):
@@ -38,3 +38,19 @@ def test_mismatch_spread_takes_least_and_greatest(order):
 
 def test_mismatch_spread_without_samples_is_none():
     assert report.spread({("idd_ma", "tt_27", "layout"): 4.7}, "idd_mc", "layout") is None
+
+
+def test_missing_build_stamp_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="front-match layout"):
+        stamp.read(tmp_path)
+
+
+def test_empty_build_stamp_fails(tmp_path):
+    (tmp_path / stamp.NAME).write_text("\n")
+    with pytest.raises(ValueError, match="empty"):
+        stamp.read(tmp_path)
+
+
+def test_build_stamp_names_the_commit(tmp_path):
+    stamp.write(tmp_path)
+    assert stamp.read(tmp_path) == stamp.commit()

@@ -1,7 +1,8 @@
 # gps_lna on SKY130: sign-off figures
 
 Written by `python -m frontmatch.report` from the run `signoff run signoff/gps_lna_sky130.toml`
-(signoff 1.6c, verdict OPEN, commit b37cf85), on the layout netlist.
+(signoff 1.6c, verdict OPEN, commit f1b063a), on signoff's 'layout' netlist,
+which is the configuration's `extracted` netlist where one is given.
 A blank cell is a figure that the run did not give.
 
 | Figure | tt_27 | ss_0 | ss_100 | ff_0 | ff_100 | sf_0 | sf_100 | fs_0 | fs_100 |
