@@ -82,6 +82,8 @@ def test_build_passes_own_lvs(design, kit, tmp_path):
         line = (f"X{name} \\S+ \\S+ VSS inductor w={entry['width_um']} s={entry['spacing_um']} "
                 f"d={entry['outer_um']} nr_r={entry['turns']}$")
         assert re.search(rf"^{line}", extracted, re.MULTILINE), name
+    assert re.search(r"^R\S+ S S\.\S+ ", extracted, re.MULTILINE), "no wire resistance on S"
+    assert re.search(r"^X\S+ A\.t\d+ G1 S\.t\d+ ", extracted, re.MULTILINE), "M1 is not on the resistor network"
 
     facts = json.loads((tmp_path / "spirals.json").read_text())
     assert set(facts["spirals"]) == {"Lg", "Ls", "Ld"}
@@ -125,3 +127,53 @@ def test_parallel_fingers_keep_their_junction_area():
     merged = sky130.merge_parallel(lines).splitlines()
     assert merged[0] == "X0 A G S B sky130_fd_pr__nfet_01v8 ad=1 as=0 pd=4 ps=0 l=0.15 w=5 m=2"
     assert merged[1] == "C0 A S 1f"
+
+
+def test_dummy_on_subnodes_of_one_net_is_dropped():
+    lines = [
+        "X0 VSS.t1 VSS.t2 VSS.t3 VSS.t4 sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15",
+        "X1 A.t1 G.t1 VSS.t5 VSS.t6 sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15",
+    ]
+    merged = sky130.merge_parallel(lines).splitlines()
+    assert len(merged) == 1 and merged[0].startswith("X0 A.t1 G.t1 VSS.t5 VSS.t6 ")
+
+
+RESISTANCE = "\n".join([
+    ".subckt gps_lna_flat RFIN VSS G",
+    "X0 G.t1 VSS.t1 sky130_fd_pr__cap_mim_m3_1 l=10 w=10",
+    "R0 G G.t1 2.5",
+    "R1 VSS VSS.t1 0.5",
+    "C0 G.t1 VSS 80f",
+    ".ends",
+])
+CAPACITANCE = "\n".join([
+    ".subckt gps_lna RFIN VSS G",
+    "X0 G VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10",
+    "C0 G VSS 40f $ **FLOATING",
+    "C1 RFIN G 1f",
+    ".ends",
+])
+
+
+def test_resistance_network_takes_the_plain_capacitance():
+    text = sky130.resistance_with_capacitance(RESISTANCE, CAPACITANCE, "gps_lna_flat")
+    lines = text.splitlines()
+    assert "R0 G G.t1 2.5" in lines and "X0 G.t1 VSS.t1 sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in lines
+    assert "C0 G.t1 VSS 80f" not in lines
+    assert "CW0 G VSS 40f" in lines and "CW1 RFIN G 1f" in lines
+    assert lines[-1] == ".ends"
+
+
+@pytest.mark.parametrize("broken, message", [
+    (RESISTANCE.replace("gps_lna_flat", "other"), "no subcircuit"),
+    (RESISTANCE.replace("R0 G G.t1 2.5\nR1 VSS VSS.t1 0.5\n", ""), "no resistor"),
+    (RESISTANCE.replace(".subckt gps_lna_flat RFIN VSS G", ".subckt gps_lna_flat VSS G"), "net RFIN"),
+])
+def test_resistance_network_refuses_a_broken_extraction(broken, message):
+    with pytest.raises(RuntimeError, match=message):
+        sky130.resistance_with_capacitance(broken, CAPACITANCE, "gps_lna_flat")
+
+
+def test_resistance_network_refuses_an_empty_capacitance_extraction():
+    with pytest.raises(RuntimeError, match="no capacitor"):
+        sky130.resistance_with_capacitance(RESISTANCE, ".subckt gps_lna RFIN VSS G\n.ends\n", "gps_lna_flat")

@@ -236,6 +236,11 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan) -> Floorplan:
     vss_strip = mb.strip("lower")
     plan.add("m2", Box(vss_strip.x1, guard.y1 + TAP_INSET - 0.3, vss_strip.x2, vss_strip.y2), "VSS")
     ring_tap(plan, vss_strip.center[0], guard.y1, 0.0, TAP_INSET, "VSS", "m2")
+    # The guard ring is local interconnect only, which put over a kilohm between MB1's source
+    # and the VSS port in the resistance extraction, so the replica's source gets its own exit.
+    replica_vss = (vss_strip.center[0], (bottom.y1 + guard.y1 + TAP_INSET) / 2)
+    plan.stack(*replica_vss, "m2", "m4", "VSS")
+    exits.append(Exit("VSS", *replica_vss, SIGNAL_WIDTH))
 
     # row 2: M2a MB2 M2b
     for name in ("M2a", "M2b"):

@@ -108,6 +108,8 @@ def render(design: dict, kit: dict, view: str, names: dict, geometry: dict) -> t
     script = environment().get_template("layout_sky130.tcl.j2").render(
         cell=design["cell"], view=view, gencells=gencells(design, kit), names=names,
         spirals=list(layout.spiral_cells.values()), top=layout.top,
+        internal_nets=sorted({label.text for label in layout.top.labels if label.port is None} - set(PORTS)
+                             - {net for pair in STANDIN_PORTS.values() for net in pair}),
     )
     return script, layout
 
@@ -142,9 +144,15 @@ def build(design: dict, kit: dict | None = None, outdir: Path | None = None) -> 
     shutil.copy(drawn / "drc_magic.txt", outdir / "drc_magic.txt")
 
     standin = runs / "standin"
+    for name in (f"{cell}_lvs.spice", f"{cell}_c.spice", f"{cell}_rc.spice"):
+        if not (standin / name).is_file():
+            raise RuntimeError(f"magic wrote no {name} in {standin}, see standin.log")
     shutil.copy(standin / f"{cell}_lvs.spice", outdir / f"{cell}_standin.spice")
     extracted = outdir / f"{cell}_extracted.spice"
-    extracted.write_text(with_spirals(standin / f"{cell}_c.spice", design))
+    lumped = standin / f"{cell}_r_lumped_c.spice"
+    lumped.write_text(resistance_with_capacitance((standin / f"{cell}_rc.spice").read_text(),
+                                                  (standin / f"{cell}_c.spice").read_text(), f"{cell}_flat"))
+    extracted.write_text(with_spirals(lumped, design, f"{cell}_flat"))
 
     facts = geometry_facts(layouts["drawn"])
     (outdir / "spirals.json").write_text(json.dumps(facts, indent=2) + "\n")
@@ -163,13 +171,14 @@ def spiral_instance(name: str, p1: str, p2: str, entry: dict) -> str:
             f"d={entry['outer_um']} nr_r={entry['turns']}")
 
 
-def with_spirals(path: Path, design: dict) -> str:
+def with_spirals(path: Path, design: dict, subcircuit: str | None = None) -> str:
     """Magic's flat netlist of the stand-in, with each spiral put back as a model instance."""
     cell = design["cell"]
+    subcircuit = subcircuit or cell
     text = path.read_text()
-    header = re.search(rf"^\.subckt {cell}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    header = re.search(rf"^\.subckt {subcircuit}(\s.*)$", text, re.MULTILINE | re.IGNORECASE)
     if header is None:
-        raise RuntimeError(f"{path}: no subcircuit {cell}")
+        raise RuntimeError(f"{path}: no subcircuit {subcircuit}")
     ports = header.group(1).split()
     inner = [p for p in ports if p not in PORTS]
     if sorted(p for p in ports if p in PORTS) != sorted(PORTS):
@@ -193,6 +202,31 @@ def with_spirals(path: Path, design: dict) -> str:
     return text
 
 
+def resistance_with_capacitance(rc_text: str, c_text: str, subcircuit: str) -> str:
+    """Magic's flat resistance network with the capacitance of its plain extraction, each
+    capacitor on the net's labelled node. Magic's extresist output books about twice the
+    capacitance of the plain extraction of the same flat cell, so its capacitors are dropped."""
+    lines = re.sub(r"\n\+", " ", rc_text).splitlines()
+    end = next((i for i, line in enumerate(lines) if re.match(rf"\.ends\b", line, re.IGNORECASE)), None)
+    if end is None or not any(re.match(rf"\.subckt {subcircuit}\s", line, re.IGNORECASE) for line in lines):
+        raise RuntimeError(f"no subcircuit {subcircuit} in the resistance extraction")
+    if not any(line.upper().startswith("R") for line in lines):
+        raise RuntimeError("the resistance extraction holds no resistor")
+    kept = [line for line in lines[:end] if not line.upper().startswith("C")]
+    capacitors = [line.split() for line in re.sub(r"\n\+", " ", c_text).splitlines() if line.upper().startswith("C")]
+    if not capacitors:
+        raise RuntimeError("the capacitance extraction holds no capacitor")
+    nodes = {word for line in kept if line[:1].upper() in "XR" for word in line.split()[1:] if "=" not in word}
+    nodes |= {word for line in kept if line.lower().startswith(".subckt") for word in line.split()[2:]}
+    wired = []
+    for i, words in enumerate(capacitors):
+        for node in words[1:3]:
+            if node not in nodes:
+                raise RuntimeError(f"capacitor {words[0]}: net {node} is not in the resistance extraction")
+        wired.append(" ".join([f"CW{i}", *words[1:4]]))
+    return "\n".join(kept + wired + lines[end:]) + "\n"
+
+
 def merge_parallel(lines: list[str]) -> str:
     """Joins parallel devices into one with m. Magic books a node's whole junction area on one
     of the devices at that node, so the areas and perimeters are summed over the group and
@@ -210,7 +244,7 @@ def merge_parallel(lines: list[str]) -> str:
         values = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
         count = float(values.pop("m", 1))
         transistor = re.match(r"sky130_fd_pr__[np]fet_", model) is not None
-        if transistor and len(set(nodes)) == 1:
+        if transistor and len({node.split(".")[0] for node in nodes}) == 1:
             continue
         sums = {}
         if transistor:

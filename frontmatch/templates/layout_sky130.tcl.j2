@@ -74,4 +74,28 @@ ext2spice format ngspice
 ext2spice cthresh 0
 ext2spice merge none
 ext2spice -o {{ cell }}_c.spice
+{%- if view == "standin" %}
+
+# resistance extraction
+# Magic attaches device terminals to the resistor network only in a flat cell, and it leaves
+# a net out unless it is a port. Poly is skipped because extresist lumps the whole width of a
+# gate finger in series with its gate, several times the distributed gate resistance.
+flatten {{ cell }}_flat
+load {{ cell }}_flat
+select top cell
+{%- for net in internal_nets %}
+box values 0 0 0 0
+findlabel {{ net }}
+if {[box values] eq "0 0 0 0"} { error "no label {{ net }} for the resistance extraction" }
+port make
+{%- endfor %}
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist skip poly
+extresist all
+ext2spice extresist on
+ext2spice -o {{ cell }}_rc.spice
+{%- endif %}
 quit -noprompt

@@ -1,7 +1,7 @@
 # gps_lna on SKY130: sign-off figures
 
 Written by `python -m frontmatch.report` from the run `signoff run signoff/gps_lna_sky130.toml`
-(signoff 1.6c, verdict OPEN, commit f1b063a), on signoff's 'layout' netlist,
+(signoff 1.6c, verdict OPEN, build of commit f0bf56c), on signoff's 'layout' netlist,
 which is the configuration's `extracted` netlist where one is given.
 A blank cell is a figure that the run did not give.
 
