@@ -25,6 +25,34 @@ def cells(design, kit, tmp_path_factory):
     return sky130.probe(design, kit, tmp_path_factory.mktemp("layout") / "cells")
 
 
+def resistance_to_port(netlist: str, net: str, node: str) -> float:
+    """Resistance from one subnode of a net to the net's labelled node, from the extracted
+    resistor network."""
+    import numpy
+
+    edges = [(w[1], w[2], float(w[3])) for w in (line.split() for line in netlist.splitlines())
+             if w and w[0].startswith("R") and w[1].split(".")[0] == net]
+    names = sorted({a for a, _, _ in edges} | {b for _, b, _ in edges})
+    index = {name: i for i, name in enumerate(names)}
+    matrix = numpy.zeros((len(names), len(names)))
+    for a, b, ohm in edges:
+        i, j = index[a], index[b]
+        matrix[i, i] += 1 / ohm
+        matrix[j, j] += 1 / ohm
+        matrix[i, j] -= 1 / ohm
+        matrix[j, i] -= 1 / ohm
+    keep = [i for i in range(len(names)) if names[i] != net]
+    current = numpy.zeros(len(keep))
+    current[keep.index(index[node])] = 1.0
+    voltage = numpy.linalg.solve(matrix[numpy.ix_(keep, keep)], current)
+    return float(voltage[keep.index(index[node])])
+
+
+def test_resistance_to_port_of_two_series_resistors():
+    netlist = "R0 VSS VSS.n1 2.0\nR1 VSS.n1 VSS.t1 3.0\nR2 VSS VSS.t1 5.0\n"
+    assert resistance_to_port(netlist, "VSS", "VSS.t1") == pytest.approx(2.5)
+
+
 def schematic_devices(design: dict, kit: dict) -> set[str]:
     text = lvs.schematic(design, kit)
     return {line.split()[0][1:] for line in text.splitlines() if line.startswith("X")}
@@ -84,6 +112,11 @@ def test_build_passes_own_lvs(design, kit, tmp_path):
         assert re.search(rf"^{line}", extracted, re.MULTILINE), name
     assert re.search(r"^R\S+ S S\.\S+ ", extracted, re.MULTILINE), "no wire resistance on S"
     assert re.search(r"^X\S+ A\.t\d+ G1 S\.t\d+ ", extracted, re.MULTILINE), "M1 is not on the resistor network"
+
+    # MB1 (one finger, gate on VB) must reach the VSS port through metal, not the tap ring
+    replica = re.search(r"^X\S+ NB\.t\d+ VB(?:\.t\d+)? (VSS\.t\d+) ", extracted, re.MULTILINE)
+    assert replica, "no MB1 in the extraction"
+    assert resistance_to_port(extracted, "VSS", replica.group(1)) < 100.0
 
     facts = json.loads((tmp_path / "spirals.json").read_text())
     assert set(facts["spirals"]) == {"Lg", "Ls", "Ld"}
