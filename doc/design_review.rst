@@ -39,8 +39,10 @@ pending entry that holds it.
      - serious
      - IBIAS 100 uA, N from the budget, MB1 and MB2 as one finger each of the M1 and M2 unit under
        a replica cascode (the low-voltage cascode mirror with Rc), so MB1 sees the Vds of node A.
-     - idd_ma and idd_mc in ``signoff run`` (10 mismatch samples). The 40-sample run comes with
-       ``mc`` (front-match:mc:sky130).
+     - idd_ma and idd_mc in ``signoff run`` (10 mismatch samples, 3.78 to 4.51 mA on SKY130).
+       The RC extraction also found MB1's source returning through 1.7 kohm of guard ring, which
+       tripled the core current. MB1 now has its own VSS exit, held under 100 ohm by
+       tests/test_layout_sky130.py. The 40-sample run comes with ``mc`` (front-match:mc:sky130).
    * - R4
      - Halving Ls leaves S11 near -13 dB, and doubling Ct moves S21 by under 1 dB, so two planted
        faults may not fail their rows.
@@ -80,7 +82,9 @@ pending entry that holds it.
      - Full-length two-tone and p1db benches at nine corners on an extraction do not fit the CI
        time on 2 cores.
      - serious
-     - Short forms for sign-off and a cost table measured on the extraction.
+     - Short forms for sign-off and a cost table measured on the extraction. On the SKY130 RC
+       extraction a transient step costs about 3 ms, twenty times the capacitance-only netlist,
+       so the two-tone bench must be kept short.
      - The cost table in doc/sky130_first_block.md and the CI wall time in the closing note of
        each landing.
    * - R10

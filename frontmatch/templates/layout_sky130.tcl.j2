@@ -78,8 +78,8 @@ ext2spice -o {{ cell }}_c.spice
 
 # resistance extraction
 # Magic attaches device terminals to the resistor network only in a flat cell, and it leaves
-# a net out unless it is a port. Poly is skipped because extresist lumps the whole width of a
-# gate finger in series with its gate, several times the distributed gate resistance.
+# a net out unless it is a port. Poly is skipped because extresist puts about 1 kohm in series
+# with each 5 um gate finger, several times its distributed gate resistance.
 flatten {{ cell }}_flat
 load {{ cell }}_flat
 select top cell
