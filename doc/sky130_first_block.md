@@ -199,7 +199,8 @@ window on the extraction.
 
 A whole `make` (set-up, layout, and `signoff run` with nine corners, three benches and ten
 mismatch samples) took 54 s of wall time on 8 cores at commit b37cf85, with the set-up of the
-virtual environment. The layout itself takes about 6 s of Magic
+virtual environment. `.ci/run` on a clean clone (tests, layout from source, the whole
+`signoff run`) took 85 s on the same machine at commit f7a26c4 and ended SIGNOFF OPEN. The layout itself takes about 6 s of Magic
 (build/sky130/layout/times.json).
 
 ## Open items
