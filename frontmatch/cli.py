@@ -42,7 +42,6 @@ def command_layout(arguments) -> int:
     netlist.write_all(kit, design, folder)
     built = layout.build(design, kit, folder / "layout")
 
-
     # Own stand-in checks for what sign-off's LVS cannot see
     failed = []
     lvs = layout.own_lvs(folder / "layout", design, kit)

@@ -23,7 +23,7 @@ def run(gds: Path, kit: dict, design: dict, report: Path) -> list[dict]:
     cells = [f"{design['cell']}_{name.lower()}" for name in design["spiral"]]
 
     # A terminal pad is the spiral width square around its label, and routes may touch only there
-    pads = [str(entry.get("width_um", 2.0)) for entry in design["spiral"].values()]
+    pads = [str(entry["width_um"] / 2) for entry in design["spiral"].values()]
     command = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"gds={gds}", "-rd", f"cells={','.join(cells)}", "-rd", f"pads={','.join(pads)}",
                "-rd", f"layers={text}", "-rd", f"report={report}"]
     result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)

@@ -86,6 +86,13 @@ def own_lvs(outdir: Path, design: dict, kit: dict) -> dict:
     return result
 
 
+def shorted_transistor(nodes: list[str], model: str) -> bool:
+    """A transistor whose terminals all sit on one net, counting the subnodes of a resistance
+    extraction (VSS.t3) as their net."""
+    return (re.match(r"sky130_fd_pr__[np]fet_", model) is not None
+            and len({node.split(".")[0] for node in nodes}) == 1)
+
+
 def drop_shorted_dummies(text: str, cell: str) -> tuple[str, list[str]]:
     """Removes transistor instances of the top cell whose every terminal is on one net.
     Netgen keeps them, and the sign-off's LVS drops them in the same way."""
@@ -98,8 +105,7 @@ def drop_shorted_dummies(text: str, cell: str) -> tuple[str, list[str]]:
         elif words[:1] == [".ends"]:
             inside = False
         elif inside and words and words[0].upper().startswith("X"):
-            nodes, model = words[1:-1], words[-1]
-            if re.match(r"sky130_fd_pr__[np]fet_", model) and len(set(nodes)) == 1:
+            if shorted_transistor(words[1:-1], words[-1]):
                 dropped.append(words[0])
                 continue
         kept.append(line)

@@ -243,9 +243,9 @@ def merge_parallel(lines: list[str]) -> str:
         model = nodes.pop()
         values = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
         count = float(values.pop("m", 1))
-        transistor = re.match(r"sky130_fd_pr__[np]fet_", model) is not None
-        if transistor and len({node.split(".")[0] for node in nodes}) == 1:
+        if lvs.shorted_transistor(nodes, model):
             continue
+        transistor = re.match(r"sky130_fd_pr__[np]fet_", model) is not None
         sums = {}
         if transistor:
             drain, gate, source, bulk = nodes
