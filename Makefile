@@ -3,9 +3,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 KIT ?= sky130
 
-.PHONY: all setup layout signoff test clean
+.PHONY: all setup tables layout signoff test clean
 
-all: signoff
+all: tables signoff
 
 setup: $(BIN)/front-match
 
@@ -14,6 +14,9 @@ $(BIN)/front-match: pyproject.toml
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
+
+tables: setup
+	$(BIN)/front-match tables --kit $(KIT)
 
 layout: setup
 	$(BIN)/front-match layout --kit $(KIT)

@@ -7,10 +7,10 @@ from pathlib import Path
 from . import design as design_file
 from . import kit as kit_file
 from . import netlist, stamp
+from . import tables as tables_file
 from .paths import ROOT, build_dir
 
 NOT_BUILT = {
-    "tables": "front-match:tables:*",
     "size": "front-match:size:*",
     "bench": "front-match:bench:grid",
     "mc": "front-match:mc:*",
@@ -60,6 +60,49 @@ def command_layout(arguments) -> int:
     return 0
 
 
+def listed(text: str | None) -> list[str] | None:
+    if text is None:
+        return None
+    items = [item.strip() for item in text.split(",") if item.strip()]
+    if not items:
+        raise UsageError(f"empty list {text!r}")
+    return items
+
+
+def temperatures(text: str) -> list[float]:
+    try:
+        return [float(item) for item in listed(text)]
+    except ValueError:
+        raise UsageError(f"temperatures must be numbers in C, got {text!r}") from None
+
+
+def command_tables(arguments) -> int:
+    kit = kit_file.load(arguments.kit)
+    names = listed(arguments.dev)
+    tables_file.devices(kit, names)
+    corners = listed(arguments.corners)
+    for corner in corners:
+        kit_file.section(kit, corner)
+    temps = temperatures(arguments.temps)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise UsageError("--jobs must be at least 1")
+    require_tools(["ngspice"])
+
+    built = tables_file.build(kit, names, corners, temps, workers=arguments.jobs)
+    for path in built["tables"]:
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    print("cross-check at one bias point a table (second simulation, 10 % agreement):")
+    checks = built["checks"]
+    for _, row in checks.iterrows():
+        print(f"  {row['table']:<28} L {row['length_um']:g} um  Vds {row['vds_v']:g} V  Vgs {row['vgs_v']:.2f} V  "
+              f"{row['figure']:<11} table {row['value']:.4g}  reference {row['reference']:.4g}  "
+              f"{100 * row['error']:+.1f} %  {'pass' if row['pass'] else 'FAIL'}")
+    if not checks["pass"].all():
+        print("front-match tables: cross-check failed", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_signoff(arguments) -> int:
     kit_file.load(arguments.kit)
     require_tools(["signoff"])
@@ -85,6 +128,14 @@ def parser() -> argparse.ArgumentParser:
     layout.add_argument("--design", type=Path, help="design file (default designs/KIT.toml)")
     layout.set_defaults(handler=command_layout)
 
+    tables = commands.add_parser("tables", help="gm/ID, fT and gds tables of the kit's devices")
+    tables.add_argument("--kit", required=True)
+    tables.add_argument("--dev", help="comma-separated devices (default: every device of the kit's tables)")
+    tables.add_argument("--corners", default="tt", help="comma-separated process corners (default tt)")
+    tables.add_argument("--temps", default="27", help="comma-separated temperatures in C (default 27)")
+    tables.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores given to us)")
+    tables.set_defaults(handler=command_tables)
+
     signoff = commands.add_parser("signoff", help="signoff run on signoff/gps_lna_KIT.toml")
     signoff.add_argument("--kit", required=True)
     signoff.set_defaults(handler=command_signoff)
@@ -101,7 +152,8 @@ def main(argv=None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (UsageError, kit_file.KitError, design_file.DesignError, ValueError, RuntimeError) as error:
+    except (UsageError, kit_file.KitError, design_file.DesignError, tables_file.TableError, ValueError,
+            RuntimeError) as error:
         print(f"front-match: {error}", file=sys.stderr)
         return 2
 

@@ -5,6 +5,9 @@ from pathlib import Path
 from .paths import ROOT
 
 
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
 class KitError(ValueError):
     pass
 
@@ -27,8 +30,18 @@ def load(name: str) -> dict:
             raise KitError(f"{path}: missing '{key}'")
     if kit["name"] != name:
         raise KitError(f"{path}: name is '{kit['name']}', expected '{name}'")
-    kit["models"]["library"] = expand(kit["models"]["library"])
+    for key, value in kit["models"].items():
+        if isinstance(value, str):
+            kit["models"][key] = expand(value)
     return kit
+
+
+def section(kit: dict, process: str) -> str:
+    for name in kit["models"]["corners"]:
+        if name == process or name.endswith("_" + process):
+            return name
+    raise KitError(f"{kit['name']}: no model section for corner '{process}' "
+                   f"(corners: {', '.join(PROCESSES)})")
 
 
 def expand(text: str) -> str:

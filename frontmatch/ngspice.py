@@ -2,6 +2,8 @@ import os
 import re
 import shutil
 import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
@@ -18,13 +20,21 @@ def binary() -> str:
     return path
 
 
-def run(deck: str, folder: Path, name: str = "deck.sp") -> str:
+def cores() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def run(deck: str, folder: Path, name: str = "deck.sp", kit: dict | None = None) -> str:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(deck)
 
     # One thread a run, because parallel work is done by processes
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    models = (kit or {}).get("models", {})
+    if "spiceinit" in models:
+        shutil.copy(models["spiceinit"], folder / ".spiceinit")
+        environment["PDK"] = models["pdk"]
     result = subprocess.run([binary(), "-b", name], cwd=folder, capture_output=True,
                             text=True, env=environment, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
@@ -48,3 +58,31 @@ def figures(log: str) -> dict[str, float]:
 
 def tail(text: str, lines: int = 8) -> str:
     return " | ".join(text.strip().splitlines()[-lines:])
+
+
+def run_many(jobs: list[tuple[str, str, Path]], kit: dict | None = None, workers: int | None = None,
+             progress=print) -> dict[str, str]:
+    """Runs (label, deck, folder) jobs on a thread pool, one ngspice process and folder each."""
+    if not jobs:
+        return {}
+    labels = [label for label, _, _ in jobs]
+    if len(set(labels)) != len(labels):
+        raise ValueError("run labels must be distinct")
+    folders = [Path(folder).resolve() for _, _, folder in jobs]
+    if len(set(folders)) != len(folders):
+        raise ValueError("every run needs its own folder")
+    workers = max(1, min(workers or cores(), len(jobs)))
+
+    def one(label, deck, folder):
+        start = time.perf_counter()
+        log = run(deck, folder, kit=kit)
+        return label, log, time.perf_counter() - start
+
+    logs = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        pending = [pool.submit(one, *job) for job in jobs]
+        for done, future in enumerate(as_completed(pending), start=1):
+            label, log, seconds = future.result()
+            logs[label] = log
+            progress(f"  {done}/{len(jobs)} {label} ({seconds:.1f} s)")
+    return logs

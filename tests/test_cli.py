@@ -68,5 +68,5 @@ def test_missing_tool_is_refused(tmp_path):
 
 
 def test_commands_not_built_say_so(capsys):
-    assert cli.main(["tables", "--kit", "sky130"]) == 2
+    assert cli.main(["size", "--kit", "sky130"]) == 2
     assert "not built yet" in capsys.readouterr().err
