@@ -36,9 +36,9 @@ def header(kit: dict, corner: dict, schematic: Path) -> str:
     ])
 
 
-def timed(deck: str, folder: Path) -> tuple[float, str]:
+def timed(deck: str, folder: Path, kit: dict | None = None) -> tuple[float, str]:
     start = time.perf_counter()
-    log = ngspice.run(deck, folder)
+    log = ngspice.run(deck, folder, kit=kit)
     return time.perf_counter() - start, log
 
 
@@ -58,14 +58,14 @@ def measure(kit: dict, design: dict, netlist_path: Path, folder: Path, stop_ns: 
     rows = {}
     for name in netlist.BENCHES:
         deck = netlist.bench(name, kit, design, own=True, corner=corner, netlist=netlist_path, models=models)
-        seconds, log = timed(deck, folder / name)
+        seconds, log = timed(deck, folder / name, kit)
         if not ngspice.figures(log):
             raise ngspice.SimulationError(f"bench {name} printed no figure")
         rows[name] = seconds
 
     deck = TRANSIENT.format(header=header(kit, corner, netlist_path), ibias=design["ibias_ua"] * 1e-6,
                             amplitude=0.01, step="10p", stop=f"{stop_ns}n")
-    seconds, log = timed(deck, folder / "transient")
+    seconds, log = timed(deck, folder / "transient", kit)
     steps = rusage(log, "Accepted timepoints")
     rows["transient_seconds"] = seconds
     rows["transient_steps"] = steps

@@ -29,12 +29,15 @@ def run(deck: str, folder: Path, name: str = "deck.sp", kit: dict | None = None)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(deck)
 
-    # One thread a run, because parallel work is done by processes
+    # One thread a run, because parallel work is done by processes. ngspice sets its own OpenMP
+    # thread count (2 unless num_threads says otherwise) and ignores OMP_NUM_THREADS.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     models = (kit or {}).get("models", {})
+    start = ""
     if "spiceinit" in models:
-        shutil.copy(models["spiceinit"], folder / ".spiceinit")
+        start = Path(models["spiceinit"]).read_text() + "\n"
         environment["PDK"] = models["pdk"]
+    (folder / ".spiceinit").write_text(start + "set num_threads=1\n")
     result = subprocess.run([binary(), "-b", name], cwd=folder, capture_output=True,
                             text=True, env=environment, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr

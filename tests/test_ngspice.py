@@ -1,5 +1,6 @@
 import pytest
 
+from frontmatch import kit as kit_file
 from frontmatch import ngspice
 
 
@@ -16,3 +17,22 @@ def test_garbled_value_is_not_a_figure():
 def test_failing_deck_raises(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("broken deck\nX1 a b nosuchcell\n.end\n", tmp_path)
+
+
+def test_one_thread_a_run(tmp_path):
+    deck = "thread count\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho threads = $num_threads\n.endc\n.end\n"
+    assert ngspice.figures(ngspice.run(deck, tmp_path))["threads"] == 1
+
+
+def test_kit_start_up_file_comes_first(tmp_path):
+    kit = kit_file.load("ihp-sg13g2")
+    deck = "start-up file\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho threads = $num_threads\n.endc\n.end\n"
+    assert ngspice.figures(ngspice.run(deck, tmp_path, kit=kit))["threads"] == 1
+    text = (tmp_path / ".spiceinit").read_text()
+    assert text.index("psp103.osdi") < text.index("set num_threads=1")
+
+
+def test_runs_need_their_own_folders(tmp_path):
+    deck = "twice\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(ValueError, match="own folder"):
+        ngspice.run_many([("a", deck, tmp_path / "one"), ("b", deck, tmp_path / "one")], progress=lambda _: None)

@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import pytest
 
@@ -41,11 +40,9 @@ def instance(kit: dict, entry: dict) -> str:
 def simulate(kit: dict, design: dict, header: list[str], instances: list[str], folder, temp_c: float = 27.0) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "spirals.spice").write_text(netlist.spiral_models(kit, design))
-    if kit["name"] == "ihp-sg13g2":
-        shutil.copy(kit_file.expand(kit["models"]["spiceinit"]), folder / ".spiceinit")
 
     lines = ["spiral pi model check", *header, ".include spirals.spice", f".temp {temp_c}"]
-    control = ["set num_threads=1", "op"]
+    control = ["op"]
     for index, instance in enumerate(instances):
         lines += [f"X{index} p{index} 0 0 {instance}", f"V{index} p{index} 0 dc 1 ac 1"]
         control += [f"let r{index} = -1/v{index}#branch", f"print r{index}"]
@@ -53,7 +50,7 @@ def simulate(kit: dict, design: dict, header: list[str], instances: list[str], f
     for index in range(len(instances)):
         control += [f"let l{index} = imag(-1/v{index}#branch)/(2*pi*10e6)", f"print l{index}"]
     deck = "\n".join(lines + [".control", *control, ".endc", ".end", ""])
-    return ngspice.figures(ngspice.run(deck, folder))
+    return ngspice.figures(ngspice.run(deck, folder, kit=kit))
 
 
 def test_hand_square(sky130):
