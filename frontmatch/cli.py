@@ -95,7 +95,7 @@ def command_tables(arguments) -> int:
     checks = built["checks"]
     for _, row in checks.iterrows():
         print(f"  {row['table']:<28} L {row['length_um']:g} um  Vds {row['vds_v']:g} V  Vgs {row['vgs_v']:.2f} V  "
-              f"{row['figure']:<11} table {row['value']:.4g}  reference {row['reference']:.4g}  "
+              f"{row['figure']:<14} table {row['value']:.4g}  reference {row['reference']:.4g}  "
               f"{100 * row['error']:+.1f} %  {'pass' if row['pass'] else 'FAIL'}")
     if not checks["pass"].all():
         print("front-match tables: cross-check failed", file=sys.stderr)

@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 
 from . import kit as kit_file
-from . import netlist, ngspice
+from . import netlist, ngspice, stamp
 from .paths import build_dir
 
 COLUMNS = ("device", "model", "corner", "temp_c", "width_um", "length_um", "vds_v", "vgs_v", "id_a", "gm_s",
@@ -307,6 +307,7 @@ def build(kit: dict, names: list[str] | None = None, corners=("tt",), temps=(27.
         kit_file.section(kit, corner)
     folder = Path(folder or build_dir(kit["name"]) / "tables")
     runs = folder / "runs"
+    stamp.write(folder)
 
     # sweeps
     jobs, keys = [], {}
