@@ -26,7 +26,7 @@ let gds{{ loop.index0 }} = {{ curve.probe }}[gds]
 wrdata sweep.txt{% for curve in curves %} id{{ loop.index0 }} gm{{ loop.index0 }} gds{{ loop.index0 }}{% endfor %}
 
 * Cgg from the gate current of a 1 MHz AC run at every Vgs, because the models' cgg
-* operating-point values leave out the overlap capacitance
+* operating-point values read far below it
 unset wr_vecnames
 set appendwrite
 let point = 0
