@@ -13,16 +13,6 @@ HAND_ENTRY = {"turns": 4, "width_um": 10.0, "spacing_um": 2.0, "outer_um": 250.0
 
 
 @pytest.fixture(scope="module")
-def sky130():
-    return kit_file.load("sky130")
-
-
-@pytest.fixture(scope="module")
-def sg13g2():
-    return kit_file.load("ihp-sg13g2")
-
-
-@pytest.fixture(scope="module")
 def sky130_design(sky130):
     return design_file.load(sky130)
 

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import pytest
 
-from frontmatch import kit
 from frontmatch.checks import spiral_nets
 
 CASES = Path(__file__).parent / "cases" / "spiral_cases.klayout.py"
@@ -14,11 +13,6 @@ def layout_case(name, folder):
     out = folder / f"{name}.gds"
     subprocess.run(["klayout", "-b", "-r", str(CASES), "-rd", f"case={name}", "-rd", f"out={out}"], check=True)
     return out
-
-
-@pytest.fixture(scope="module")
-def sky130():
-    return kit.load("sky130")
 
 
 @pytest.mark.parametrize("case, words", [

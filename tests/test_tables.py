@@ -4,22 +4,12 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from frontmatch import cli, kit, tables
+from frontmatch import cli, tables
 from frontmatch.paths import ROOT
 
 
 def quiet(_):
     pass
-
-
-@pytest.fixture(scope="module")
-def sky130():
-    return kit.load("sky130")
-
-
-@pytest.fixture(scope="module")
-def sg13g2():
-    return kit.load("ihp-sg13g2")
 
 
 @pytest.fixture(scope="module")
