@@ -30,8 +30,8 @@ def devices(kit: dict, names: list[str] | None = None) -> list[dict]:
     known = kit["tables"]["devices"]
     found = []
     for name in names or list(known):
-        short = name.removeprefix("sky130_fd_pr__")
-        if short not in known:
+        short = next((key for key, role in known.items() if name in (key, kit["devices"][role])), None)
+        if short is None:
             raise TableError(f"unknown device '{name}' on {kit['name']} (devices: {', '.join(known)})")
         role = known[short]
         found.append({"name": short, "model": kit["devices"][role], "sign": 1 if role == "nmos" else -1})
@@ -46,9 +46,10 @@ def table_path(folder: Path, device: str, corner: str = "tt", temp: float = 27.0
 
 def curves(kit: dict, device: dict) -> list[dict]:
     settings = kit["tables"]
-    return [{"length_um": length, "vds": vds,
-             "probe": settings["probe"].format(instance=f"x{len(settings['vds']) * i + j}", model=device["model"])}
-            for i, length in enumerate(settings["lengths_um"]) for j, vds in enumerate(settings["vds"])]
+    grid = [(length, vds) for length in settings["lengths_um"] for vds in settings["vds"]]
+    probe = settings["probe"]
+    return [{"length_um": length, "vds": vds, "probe": probe.format(instance=f"x{index}", model=device["model"])}
+            for index, (length, vds) in enumerate(grid)]
 
 
 def points(kit: dict) -> int:
@@ -169,7 +170,8 @@ def bracket(values: list[float], wanted: float, what: str, unit: str, where: str
         if math.isclose(value, wanted, rel_tol=1e-9, abs_tol=1e-12):
             return [(value, 1.0)]
     if not values[0] < wanted < values[-1]:
-        raise TableError(f"{where}: {what} {wanted:g} {unit} outside the table ({values[0]:g} to {values[-1]:g} {unit})")
+        raise TableError(f"{where}: {what} {wanted:g} {unit} outside the table "
+                         f"({values[0]:g} to {values[-1]:g} {unit})")
     upper = next(index for index, value in enumerate(values) if value > wanted)
     low, high = values[upper - 1], values[upper]
     weight = (wanted - low) / (high - low)
