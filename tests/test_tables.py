@@ -293,3 +293,15 @@ def test_bad_command_line_writes_nothing(arguments, words, capsys):
 
 def test_full_model_name_is_accepted(sky130):
     assert tables.devices(sky130, ["sky130_fd_pr__pfet_01v8"])[0]["name"] == "pfet_01v8"
+
+
+def test_other_corner_and_temperature(sg13g2, sg13g2_built, tmp_path):
+    built = tables.build(sg13g2, ["sg13_lv_nmos"], corners=("ss",), temps=(100.0,), folder=tmp_path, progress=quiet)
+    assert [path.name for path in built["tables"]] == ["sg13_lv_nmos_ss_100.csv"]
+    slow = tables.Table.load(sg13g2, "sg13_lv_nmos", corner="ss", temp=100.0, folder=tmp_path)
+    typical = tables.Table.load(sg13g2, "sg13_lv_nmos", folder=sg13g2_built[0])
+    # slow and hot: less current and a lower fT at the same gm/ID
+    assert slow.lookup(0.13, 10.0)["id_w"] < typical.lookup(0.13, 10.0)["id_w"]
+    assert slow.lookup(0.13, 10.0)["ft"] < typical.lookup(0.13, 10.0)["ft"]
+    frame = tables.read(tmp_path / "sg13_lv_nmos_ss_100.csv")
+    assert set(frame["corner"]) == {"ss"} and set(frame["temp_c"]) == {100.0}
