@@ -79,10 +79,7 @@ def temperatures(text: str) -> list[float]:
 def command_tables(arguments) -> int:
     kit = kit_file.load(arguments.kit)
     names = listed(arguments.dev)
-    tables_file.devices(kit, names)
     corners = listed(arguments.corners)
-    for corner in corners:
-        kit_file.section(kit, corner)
     temps = temperatures(arguments.temps)
     if arguments.jobs is not None and arguments.jobs < 1:
         raise UsageError("--jobs must be at least 1")

@@ -54,7 +54,7 @@ def measure(kit: dict, design: dict, netlist_path: Path, folder: Path, stop_ns: 
     models = (build_dir(kit["name"]) / "models" / "spirals.spice").resolve()
     if not netlist_path.is_file():
         raise FileNotFoundError(f"no netlist {netlist_path}")
-    corner = {"section": "tt", "vdd": kit["vdd"], "temp": 27}
+    corner = {"section": kit_file.section(kit, "tt"), "vdd": kit["vdd"], "temp": 27}
     rows = {}
     for name in netlist.BENCHES:
         deck = netlist.bench(name, kit, design, own=True, corner=corner, netlist=netlist_path, models=models)

@@ -98,13 +98,15 @@ def parse(kit: dict, device: dict, corner: str, temp: float, folder: Path) -> pd
     expected = [f"{kind}{index}" for index in range(len(swept)) for kind in ("id", "gm", "gds")]
     if list(sweep.columns[1:]) != expected:
         raise TableError(f"{folder / 'sweep.txt'}: columns {list(sweep.columns)}, expected a sweep and {expected}")
-    if gate.shape[1] != len(swept) + 1:
-        raise TableError(f"{folder / 'cgg.txt'}: {gate.shape[1]} columns, expected {len(swept) + 1}")
+    if gate.shape[1] != len(swept) + 2:
+        raise TableError(f"{folder / 'cgg.txt'}: {gate.shape[1]} columns, expected {len(swept) + 2}")
 
-    vgs = np.abs(sweep.iloc[:, 0].to_numpy(dtype=float))
+    # the AC runs must sit on the same Vgs points as the DC sweep
     step = kit["tables"]["vgs_step"]
-    if not np.allclose(vgs, np.arange(count) * step, atol=step * 1e-3):
-        raise TableError(f"{folder / 'sweep.txt'}: Vgs is not 0 to {kit['vdd']} V in {step} V steps")
+    vgs = np.abs(sweep.iloc[:, 0].to_numpy(dtype=float))
+    for where, values in (("sweep.txt", vgs), ("cgg.txt", np.abs(gate.iloc[:, 1].to_numpy(dtype=float)))):
+        if not np.allclose(values, np.arange(count) * step, atol=step * 1e-3):
+            raise TableError(f"{folder / where}: Vgs is not 0 to {kit['vdd']} V in {step} V steps")
 
     width = kit["tables"]["width_um"]
     frames = []
@@ -112,7 +114,7 @@ def parse(kit: dict, device: dict, corner: str, temp: float, folder: Path) -> pd
         drain = sweep[f"id{index}"].to_numpy(dtype=float)
         gm = sweep[f"gm{index}"].to_numpy(dtype=float)
         gds = sweep[f"gds{index}"].to_numpy(dtype=float)
-        cgg = gate.iloc[:, index + 1].to_numpy(dtype=float)
+        cgg = gate.iloc[:, index + 2].to_numpy(dtype=float)
         with np.errstate(divide="ignore", invalid="ignore"):
             frames.append(pd.DataFrame({
                 "device": device["name"], "model": device["model"], "corner": corner, "temp_c": float(temp),

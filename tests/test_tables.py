@@ -53,7 +53,7 @@ def test_sg13g2_ft_against_crossing(sg13g2_built, table):
     assert outcome(sg13g2_built, table, "fT")["pass"]
 
 
-def test_check_point_is_moderate_inversion_at_half_supply(sky130_built, sky130):
+def test_check_point_is_moderate_inversion_at_half_supply(sky130_built):
     for _, row in sky130_built[1]["checks"].iterrows():
         assert row["length_um"] == 0.15
         assert row["vds_v"] == pytest.approx(0.9)
@@ -264,6 +264,17 @@ def test_stale_cgg_rows_fail(sky130, sky130_built, tmp_path):
     lines = (run / "cgg.txt").read_text().splitlines(keepends=True)
     (tmp_path / "cgg.txt").write_text("".join(lines + lines[:3]))
     with pytest.raises(tables.TableError, match="rows, expected 181"):
+        tables.parse(sky130, device, "tt", 27.0, tmp_path)
+
+
+def test_ac_rows_off_the_sweep_points_fail(sky130, sky130_built, tmp_path):
+    # same row count, but the AC runs start one step late
+    device = tables.devices(sky130, ["nfet_01v8"])[0]
+    run = sky130_built[0] / "runs" / "sweep_nfet_01v8_tt_27"
+    shutil.copy(run / "sweep.txt", tmp_path / "sweep.txt")
+    lines = (run / "cgg.txt").read_text().splitlines(keepends=True)
+    (tmp_path / "cgg.txt").write_text("".join(lines[1:] + lines[-1:]))
+    with pytest.raises(tables.TableError, match="cgg.txt: Vgs is not 0 to 1.8 V"):
         tables.parse(sky130, device, "tt", 27.0, tmp_path)
 
 

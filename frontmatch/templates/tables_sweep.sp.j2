@@ -37,7 +37,8 @@ while point < {{ points }}
 {%- for curve in curves %}
   let cgg{{ loop.index0 }} = abs(imag(i(vprobe{{ loop.index0 }}))) / (2 * pi * 1e6)
 {%- endfor %}
-  wrdata cgg.txt{% for curve in curves %} cgg{{ loop.index0 }}{% endfor %}
+  let gate = @vgate[dc]
+  wrdata cgg.txt gate{% for curve in curves %} cgg{{ loop.index0 }}{% endfor %}
   destroy
   let point = point + 1
 end

@@ -47,7 +47,7 @@ On SG13G2 the fT check misses its 10 % by 0.9 and 0.1 points. The second run giv
 
 ## Run time
 
-Wall time of `tables` for both devices of a kit, median of five runs with farm-bench at commit e334189, on this 8-core machine and pinned to two of its cores. Each kit has two sweeps and two checks, so no more than two runs go at once. Most of SKY130's time is the loading of the model library (about 4 s a run).
+Wall time of `tables` for both devices of a kit, median of five runs with farm-bench at commit e334189, on this 8-core machine and pinned to two of its cores. Each kit has two sweeps and two checks, so no more than two runs go at once. A SKY130 run takes 4 to 5 s (progress lines of the run at e334189), most of it in loading the model library (4.3 s of netlist loading in the ngspice log of a one-off probe run of one finger).
 
 | Kit | 8 cores | 2 cores | CPU time (2 cores) |
 |---|---|---|---|
