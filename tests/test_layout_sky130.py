@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from frontmatch import kit as kits
-from frontmatch.layout import assembly, geometry, lvs, sky130
+from frontmatch.layout import assembly, extraction, geometry, lvs, sky130
 from frontmatch.paths import ROOT
 
 
@@ -157,7 +157,7 @@ def test_parallel_fingers_keep_their_junction_area():
         "X1 S G A B sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=0 ps=0 w=5 l=0.15",
         "C0 A S 1f",
     ]
-    merged = sky130.merge_parallel(lines).splitlines()
+    merged = extraction.merge_parallel(lines).splitlines()
     assert merged[0] == "X0 A G S B sky130_fd_pr__nfet_01v8 ad=1 as=0 pd=4 ps=0 l=0.15 w=5 m=2"
     assert merged[1] == "C0 A S 1f"
 
@@ -167,7 +167,7 @@ def test_dummy_on_subnodes_of_one_net_is_dropped():
         "X0 VSS.t1 VSS.t2 VSS.t3 VSS.t4 sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15",
         "X1 A.t1 G.t1 VSS.t5 VSS.t6 sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15",
     ]
-    merged = sky130.merge_parallel(lines).splitlines()
+    merged = extraction.merge_parallel(lines).splitlines()
     assert len(merged) == 1 and merged[0].startswith("X0 A.t1 G.t1 VSS.t5 VSS.t6 ")
 
 
@@ -189,7 +189,7 @@ CAPACITANCE = "\n".join([
 
 
 def test_resistance_network_takes_the_plain_capacitance():
-    text = sky130.resistance_with_capacitance(RESISTANCE, CAPACITANCE, "gps_lna_flat")
+    text = extraction.resistance_with_capacitance(RESISTANCE, CAPACITANCE, "gps_lna_flat")
     lines = text.splitlines()
     assert "R0 G G.t1 2.5" in lines and "X0 G.t1 VSS.t1 sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in lines
     assert "C0 G.t1 VSS 80f" not in lines
@@ -204,9 +204,9 @@ def test_resistance_network_takes_the_plain_capacitance():
 ])
 def test_resistance_network_refuses_a_broken_extraction(broken, message):
     with pytest.raises(RuntimeError, match=message):
-        sky130.resistance_with_capacitance(broken, CAPACITANCE, "gps_lna_flat")
+        extraction.resistance_with_capacitance(broken, CAPACITANCE, "gps_lna_flat")
 
 
 def test_resistance_network_refuses_an_empty_capacitance_extraction():
     with pytest.raises(RuntimeError, match="no capacitor"):
-        sky130.resistance_with_capacitance(RESISTANCE, ".subckt gps_lna RFIN VSS G\n.ends\n", "gps_lna_flat")
+        extraction.resistance_with_capacitance(RESISTANCE, ".subckt gps_lna RFIN VSS G\n.ends\n", "gps_lna_flat")
