@@ -6,7 +6,7 @@ from .paths import ROOT
 
 MOS = ("M1", "MB1", "M2", "MB2", "M3")
 CAPS = ("C1", "C3", "Cex", "Ct", "Cb", "Co", "Cvb", "Ccas")
-RESISTORS = ("Rc", "Rb", "Rf")
+RESISTORS = ("Rc", "Rb", "Rf", "Rcas")
 SPIRALS = ("Lg", "Ls", "Ld")
 
 
@@ -81,7 +81,9 @@ def check(design: dict, kit: dict, where: str) -> None:
         for key in ("width_um", "length_um"):
             if number(table, key, at, low=devices.get("mim_min_side_um", 1.0)) > side:
                 raise DesignError(f"{at}: '{key}' above the kit's {side} um; use more units")
-        number(table, "units", at, integer=True)
+        units = number(table, "units", at, integer=True)
+        if "columns" in table and units % number(table, "columns", at, integer=True):
+            raise DesignError(f"{at}: {units} units do not fill {table['columns']} columns")
 
     for name, table in section(design, "res", RESISTORS, where).items():
         at = f"{where} [res.{name}]"

@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from frontmatch import kit as kits
-from frontmatch.layout import assembly, extraction, geometry, lvs, sky130
+from frontmatch.layout import assembly, extraction, floorplan, geometry, lvs, sky130
 from frontmatch.paths import ROOT
 
 
@@ -76,13 +76,35 @@ def test_script_places_every_schematic_device(design, kit, cells):
 def test_rows_are_common_centroid_with_dummies(design, kit, cells):
     names, geometry_ = cells
     layout = assembly.build(design, geometry_, "drawn")
-    x = {i.name: i.x for i in layout.top.instances}
+    placed = {i.name: i for i in layout.top.instances}
 
-    assert x["D1L"] < x["M1a"] < x["MB1"] < x["M1b"] < x["D1R"]
-    assert x["D2L"] < x["M2a"] < x["MB2"] < x["M2b"] < x["D2R"]
-    assert x["D3L"] < x["M3"] < x["D3R"]
-    assert abs(x["MB1"]) < 1e-6 and abs(x["MB2"]) < 1e-6
+    for main, replica in (("M1", "MB1"), ("M2", "MB2")):
+        a, b, r = placed[f"{main}a"], placed[f"{main}b"], placed[replica]
+        assert a.x < r.x < b.x and abs(r.x) < 1e-6
+        assert (a.orient, b.orient) == ("0", "h"), "the second half is the mirror image of the first"
+    rows = floorplan.core(geometry_["mos"], geometry.CellPlan("probe"),
+                          {name: design["mos"][name]["fingers"] for name in ("M1", "M2", "M3")}).rows
+    assert len(rows["M1a"].fingers()) == design["mos"]["M1"]["fingers"] // 2 + 2
+    assert len(rows["M3"].fingers()) == design["mos"]["M3"]["fingers"] + 2
+    assert len(rows["MB1"].fingers()) == 3
     assert not geometry.shorts(layout.top)
+
+
+def test_dummy_gates_are_tied_to_their_diffusion(design, kit, cells):
+    names, geometry_ = cells
+    plan = geometry.CellPlan("probe")
+    rows = floorplan.core(geometry_["mos"], plan,
+                          {name: design["mos"][name]["fingers"] for name in ("M1", "M2", "M3")}).rows
+    ends = {"M1a": "S", "M1b": "S", "M2a": "A", "M2b": "A", "M3": "VDD", "MB1": None, "MB2": None}
+    replica_ties = {"MB1": ("VSS", "NB"), "MB2": ("VB", "NB")}
+    for name, net in ends.items():
+        fingers = rows[name].fingers()
+        nets = (net, net) if net else replica_ties[name]
+        for index, tied in zip((0, len(fingers) - 1), nets):
+            _, pad = fingers[index]
+            covering = [box for layer, box in plan.nets[tied] if layer == "m1"
+                        and box.x1 <= pad.x1 and pad.x2 <= box.x2 and box.y1 <= pad.y1 and pad.y2 <= box.y2]
+            assert covering, f"{name} finger {index}: gate contact not tied to {tied}"
 
 
 def test_spirals_follow_the_design(design, kit, cells):
@@ -111,10 +133,10 @@ def test_build_passes_own_lvs(design, kit, tmp_path):
                 f"d={entry['outer_um']} nr_r={entry['turns']}$")
         assert re.search(rf"^{line}", extracted, re.MULTILINE), name
     assert re.search(r"^R\S+ S S\.\S+ ", extracted, re.MULTILINE), "no wire resistance on S"
-    assert re.search(r"^X\S+ A\.t\d+ G1 S\.t\d+ ", extracted, re.MULTILINE), "M1 is not on the resistor network"
+    assert re.search(r"^X\S+ A\.t\d+ G1\.n\d+ S\.t\d+ ", extracted, re.MULTILINE), "M1 is not on the resistor network"
 
     # MB1 (one finger, gate on VB) must reach the VSS port through metal, not the tap ring
-    replica = re.search(r"^X\S+ NB\.t\d+ VB(?:\.t\d+)? (VSS\.t\d+) ", extracted, re.MULTILINE)
+    replica = re.search(r"^X\S+ NB\.t\d+ VB(?:\.[tn]\d+)? (VSS\.t\d+) ", extracted, re.MULTILINE)
     assert replica, "no MB1 in the extraction"
     assert resistance_to_port(extracted, "VSS", replica.group(1)) < 100.0
 

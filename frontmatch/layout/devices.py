@@ -26,10 +26,12 @@ class Mos:
 
 @dataclass
 class Cap:
+    """A MIM array. Each column has a top plate (metal4 over the capacitor) and, on its right,
+    a narrow metal4 strip down to the bottom plates."""
     cell: str
     bbox: Box
-    top_stub: Box
-    bottom_stub: Box
+    plates: list[Box]
+    strips: list[Box]
 
 
 @dataclass
@@ -56,14 +58,16 @@ def mos(path: Path) -> Mos:
 
 def cap(path: Path) -> Cap:
     cell = magfile.read(path)
-    groups = sorted((Box(*rect) for rect in cell.shapes("metal4")), key=lambda box: box.width * box.height)
-    if len(groups) != 2:
-        raise ValueError(f"{path.name}: expected two metal4 plates, found {len(groups)}")
-    # The bottom plate reaches metal4 through the narrow via3 strip at the right-hand edge.
-    strip, plate = groups
-    x = plate.center[0]
-    return Cap(cell=path.stem, bbox=Box(*cell.bbox),
-               top_stub=Box(x - 0.26, plate.y1, x + 0.26, plate.y1 + 0.5), bottom_stub=strip)
+    shapes = sorted((Box(*rect) for rect in cell.shapes("metal4")), key=lambda box: box.x1)
+    plates = [box for box in shapes if box.width > 2.0]
+    strips = [box for box in shapes if box.width <= 2.0]
+    if not plates or len(plates) != len(strips):
+        raise ValueError(f"{path.name}: expected a metal4 plate and strip for each column, "
+                         f"found {len(plates)} and {len(strips)}")
+    for plate, strip in zip(plates, strips):
+        if not plate.x2 < strip.x1:
+            raise ValueError(f"{path.name}: a bottom-plate strip is not right of its plate")
+    return Cap(cell=path.stem, bbox=Box(*cell.bbox), plates=plates, strips=strips)
 
 
 def resistor(path: Path) -> Resistor:

@@ -1,8 +1,12 @@
 import re
+from collections import defaultdict
 from pathlib import Path
 
-from . import lvs
+from . import assembly, lvs
 from .floorplan import PORTS, STANDIN_PORTS
+
+SUBNODE = re.compile(r"\.[ntr]\d+$")
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_")
 
 
 def spiral_instance(name: str, p1: str, p2: str, entry: dict) -> str:
@@ -10,8 +14,9 @@ def spiral_instance(name: str, p1: str, p2: str, entry: dict) -> str:
             f"d={entry['outer_um']} nr_r={entry['turns']}")
 
 
-def with_spirals(path: Path, design: dict, subcircuit: str | None = None) -> str:
-    """Magic's flat netlist of the stand-in, with each spiral put back as a model instance."""
+def with_spirals(path: Path, design: dict, layout: "assembly.Layout", subcircuit: str | None = None) -> str:
+    """Magic's flat netlist of the stand-in, with each spiral put back as a model instance on
+    the nodes of its terminal pads."""
     cell = design["cell"]
     subcircuit = subcircuit or cell
     text = path.read_text()
@@ -24,8 +29,12 @@ def with_spirals(path: Path, design: dict, subcircuit: str | None = None) -> str
         raise RuntimeError(f"{path}: ports {ports}, expected {PORTS} among them")
     body_start = header.end()
     body_end = re.search(r"^\.ends\b", text[body_start:], re.MULTILINE | re.IGNORECASE).start() + body_start
-    body = merge_parallel(text[body_start:body_end].strip("\n").splitlines())
-    spirals = [spiral_instance(name, p1, p2, design["spiral"][name]) for name, (p1, p2) in STANDIN_PORTS.items()]
+    body_lines = text[body_start:body_end].strip("\n").splitlines()
+    nodes = set(ports) | {word for line in body_lines if line[:1].upper() in "RXC"
+                          for word in line.split()[1:] if "=" not in word}
+    ends = spiral_nodes(layout, nodes)
+    body = merge_parallel(body_lines)
+    spirals = [spiral_instance(name, *ends[name], design["spiral"][name]) for name in STANDIN_PORTS]
     lines = [
         f"* {cell} extracted by Magic, spirals as instances of their models",
         f".subckt {cell} {' '.join(PORTS)}",
@@ -39,6 +48,154 @@ def with_spirals(path: Path, design: dict, subcircuit: str | None = None) -> str
         if not re.search(rf"\s{re.escape(net)}\s", text):
             raise RuntimeError(f"{path}: net {net} of a spiral terminal is missing")
     return text
+
+
+def spiral_nodes(layout: "assembly.Layout", nodes: set[str]) -> dict[str, tuple[str, str]]:
+    """The node of each spiral terminal, from the label of its net that covers the terminal,
+    the one centred nearest where there are several. The template renames a repeated label to
+    NET.pINDEX, INDEX being its place in the plan's labels."""
+    found = {}
+    for name, spiral in layout.spirals.items():
+        ox, oy = layout.spiral_origins[name]
+        placed = getattr(spiral, "placed", lambda x, y: (x, y))
+        ends = []
+        for terminal, net in zip(("p1", "p2"), STANDIN_PORTS[name]):
+            dx, dy = placed(*spiral.terminals[terminal])
+            x, y = ox + dx, oy + dy
+            covering = [(abs(label.box.center[0] - x) + abs(label.box.center[1] - y), i)
+                        for i, label in enumerate(layout.top.labels) if label.text == net
+                        and label.box.x1 <= x <= label.box.x2 and label.box.y1 <= y <= label.box.y2]
+            if not covering:
+                raise RuntimeError(f"{name} {terminal}: no label {net} on the pad")
+            node = f"{net}.p{min(covering)[1]}"
+            node = node if node in nodes else net
+            if node not in nodes:
+                raise RuntimeError(f"{name} {terminal}: node {node} is not in the extraction")
+            ends.append(node)
+        found[name] = tuple(ends)
+    return found
+
+
+def check_places(res_ext: str, ext: str) -> int:
+    """Raises unless every place that extresist names (a label, a port) has a node name of its
+    own, so that no resistor path between two places of one net is shorted. Takes the .res.ext
+    and the flat .ext file, and returns the number of named places."""
+    places: dict[str, set[tuple[int, int]]] = defaultdict(set)
+    for line in res_ext.splitlines():
+        words = line.split()
+        if not words or words[0] != "rnode":
+            continue
+        try:
+            places[words[1].strip('"')].add((int(words[4]), int(words[5])))
+        except (IndexError, ValueError):
+            raise RuntimeError(f"garbled rnode line in the resistance extraction: {line!r}") from None
+    if not places:
+        raise RuntimeError("the resistance extraction holds no rnode")
+    if not re.search(r"^tech \S+", ext, re.MULTILINE):
+        raise RuntimeError("the flat .ext file has no tech line")
+
+    named = {name for name in places if not SUBNODE.search(name)}
+    doubled = sorted(name for name in named if len(places[name]) > 1)
+    if doubled:
+        spots = "; ".join(f"{name} at {sorted(places[name])}" for name in doubled)
+        raise RuntimeError(f"one node name for separate places: {spots}")
+
+    # ext2spice folds the names of an equiv line into one node
+    group = {name: name for name in named}
+
+    def root(name: str) -> str:
+        while group[name] != name:
+            name = group[name]
+        return name
+
+    for line in ext.splitlines():
+        words = [word.strip('"') for word in line.split()]
+        if words[:1] == ["equiv"] and len(words) == 3 and words[1] in group and words[2] in group:
+            group[root(words[1])] = root(words[2])
+    folded: dict[str, list[str]] = defaultdict(list)
+    for name in sorted(named):
+        folded[root(name)].append(name)
+    merged = [names for names in folded.values() if len(names) > 1]
+    if merged:
+        raise RuntimeError(f"places named apart but joined by equiv in the .ext file: {merged}")
+    return len(named)
+
+
+def gates_on_contacts(text: str) -> str:
+    """Moves every transistor gate from its finger node to the network node of its gate contact.
+    extresist puts the finger node in the middle of the finger with the poly to one end in
+    series, about 1 kohm for a 5 um finger, where a finger contacted at both ends has about
+    R/12 of distributed resistance. A finger resistor that nothing else hangs on is dropped."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    adjacency: dict[str, list[tuple[int, str, float]]] = defaultdict(list)
+    gates: dict[str, list[int]] = defaultdict(list)
+    terminals: set[str] = set()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0][0].upper()
+        if kind == "R":
+            try:
+                ohm = float(words[3])
+            except (IndexError, ValueError):
+                raise RuntimeError(f"garbled resistor line: {line!r}") from None
+            adjacency[words[1]].append((i, words[2], ohm))
+            adjacency[words[2]].append((i, words[1], ohm))
+        elif kind == "X":
+            nodes = [w for w in words[1:] if "=" not in w]
+            if len(nodes) < 2:
+                raise RuntimeError(f"garbled instance line: {line!r}")
+            model = nodes.pop()
+            if TRANSISTOR.match(model):
+                gates[nodes[1]].append(i)
+                terminals.update(nodes[:1] + nodes[2:])
+            else:
+                terminals.update(nodes)
+
+    dropped = set()
+    for finger, users in gates.items():
+        if not re.search(r"\.t\d+$", finger):
+            raise RuntimeError(f"gate node {finger} is no device node of the resistor network (poly skipped?)")
+        exits = [(ohm, i, node) for i, node, ohm in adjacency[finger] if node not in gates]
+        if not exits:
+            raise RuntimeError(f"gate node {finger} has no resistor to a contact")
+        _, resistor, contact = min(exits)
+        for i in users:
+            words = lines[i].split()
+            words[2] = contact
+            lines[i] = " ".join(words)
+        if len(adjacency[finger]) == 1 and finger not in terminals:
+            dropped.add(resistor)
+    return "\n".join(line for i, line in enumerate(lines) if i not in dropped) + "\n"
+
+
+def check_gates(text: str) -> int:
+    """Raises unless every transistor gate sits on a node of the resistor network of its own,
+    not on a labelled node of its net (G1, VSS, VSS.p17). Returns the number of transistors."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    if not any(re.match(r"\.subckt\s", line, re.IGNORECASE) for line in lines):
+        raise RuntimeError("no subcircuit in the extracted netlist")
+    wired = {word for line in lines if line[:1].upper() == "R" for word in line.split()[1:3]}
+    count = 0
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].upper() != "X":
+            continue
+        nodes = [w for w in words[1:] if "=" not in w]
+        if len(nodes) < 2 or not TRANSISTOR.match(nodes[-1]):
+            continue
+        if len(nodes) != 5:
+            raise RuntimeError(f"{words[0]}: a transistor with {len(nodes) - 1} terminals")
+        gate = nodes[1]
+        if not SUBNODE.search(gate):
+            raise RuntimeError(f"{words[0]}: gate on the labelled node {gate}, not on its own node")
+        if gate not in wired:
+            raise RuntimeError(f"{words[0]}: gate node {gate} has no resistor")
+        count += 1
+    if count == 0:
+        raise RuntimeError("no transistor in the extracted netlist")
+    return count
 
 
 def resistance_with_capacitance(rc_text: str, c_text: str, subcircuit: str) -> str:

@@ -5,26 +5,23 @@ from .geometry import Box, CellPlan, Instance
 from .spiral import Spiral
 
 TRACK_LOW = 0.3
-TAP_INSET = 0.5
 BAR_HEIGHT = 0.44
 CONNECTOR_WIDTH = 0.5
-END_GAP = 2.5
 MIDDLE_GAP = 3.0
+ROW_GAP = 2.0
 RING_MARGIN = 2.0
-SUPPLY_WIDTH = 3.0
-SIGNAL_WIDTH = 1.0
-TRACK_SPACING = 1.5
-WIDE_NETS = {"VDD", "VSS", "OUT", "S"}
+WELL_MARGIN = 2.5
+TAP_WIDTH = 0.5
 PORTS = ["RFIN", "RFOUT", "IBIAS", "VDD", "VSS"]
 STANDIN_PORTS = {"Lg": ("RFIN", "G"), "Ls": ("S", "VSS"), "Ld": ("OUT", "T")}
 
+# (top plate, bottom plate). The bottom plate goes on the side that drives no gate.
 CAP_NETS = {
     "C1": ("G1", "G"), "C3": ("G3", "G"), "Cex": ("G1", "S"), "Cvb": ("VB", "VSS"),
-    "Ccas": ("IBIAS", "VSS"), "Ct": ("OUT", "VSS"), "Cb": ("T", "VSS"), "Co": ("OUT", "RFOUT"),
+    "Ccas": ("VSS", "CG"), "Ct": ("OUT", "VSS"), "Cb": ("T", "VSS"), "Co": ("OUT", "RFOUT"),
 }
-RES_NETS = {"Rc": ("IBIAS", "VB"), "Rb": ("VB", "G1"), "Rf": ("OUT", "G3")}
-LEFT_PASSIVES = ["C1", "C3", "Cex", "Cvb", "Ccas", "Rc", "Rb"]
-RIGHT_PASSIVES = ["Rf", "Ct", "Co", "Cb"]
+ORIENTS = {"Lg": "90", "Ls": "0", "Ld": "90h"}
+RES_NETS = {"Rc": ("IBIAS", "VB"), "Rb": ("VB", "G1"), "Rf": ("OUT", "G3"), "Rcas": ("IBIAS", "CG")}
 
 
 @dataclass
@@ -33,19 +30,41 @@ class Placed:
     mos: devices.Mos
     x: float
     y: float
+    mirror: bool = False
 
     def box(self, box: Box) -> Box:
+        if self.mirror:
+            box = Box(-box.x2, box.y1, -box.x1, box.y2)
         return box.moved(self.x, self.y - self.mos.column_centre)
 
     @property
     def bbox(self) -> Box:
         return self.box(self.mos.bbox)
 
-    def columns(self, parity: int | None = None) -> list[Box]:
-        return [self.box(c) for i, c in enumerate(self.mos.columns) if parity is None or i % 2 == parity]
+    @property
+    def instance(self) -> Instance:
+        return Instance(self.name, self.mos.cell, self.x, self.y - self.mos.column_centre,
+                        "h" if self.mirror else "0")
+
+    def columns(self) -> list[Box]:
+        return sorted((self.box(c) for c in self.mos.columns), key=lambda b: b.x1)
 
     def pads(self, side: str) -> list[Box]:
-        return [self.box(p) for p in (self.mos.top_pads if side == "top" else self.mos.bottom_pads)]
+        return sorted((self.box(p) for p in (self.mos.top_pads if side == "top" else self.mos.bottom_pads)),
+                      key=lambda b: b.x1)
+
+    def fingers(self) -> list[tuple[str, Box]]:
+        """The gate contact of each finger, left to right, as (side, pad)."""
+        columns = self.columns()
+        found = []
+        for left, right in zip(columns, columns[1:]):
+            middle = (left.center[0] + right.center[0]) / 2
+            pads = [(side, p) for side in ("top", "bottom") for p in self.pads(side)
+                    if abs(p.center[0] - middle) < 0.1]
+            if len(pads) != 1:
+                raise ValueError(f"{self.name}: no single gate contact between columns at x = {middle:.3f}")
+            found.append(pads[0])
+        return found
 
     def track(self, side: str) -> tuple[float, float]:
         h = self.mos.half_height
@@ -70,38 +89,47 @@ class Exit:
 @dataclass
 class Floorplan:
     top: CellPlan
-    exits: list[Exit] = field(default_factory=list)
+    exits: dict[str, Box] = field(default_factory=dict)
     guard_ring: Box | None = None
     well_ring: Box | None = None
+    rows: dict[str, "Placed"] = field(default_factory=dict)
 
 
-def place_row(plan: CellPlan, subs: list[tuple[str, devices.Mos, float]], y: float) -> dict[str, Placed]:
+def place_row(plan: CellPlan, subs: list[tuple[str, devices.Mos, float, bool]], y: float) -> dict[str, Placed]:
     """Places cells left to right with the given gaps between bounding boxes, centred on x = 0."""
     x = 0.0
     placed = {}
-    for name, mos, gap in subs:
+    for name, mos, gap, mirror in subs:
         x += gap - mos.bbox.x1
-        placed[name] = Placed(name, mos, x, y)
+        placed[name] = Placed(name, mos, x, y, mirror)
         x += mos.bbox.x2
     shift = -x / 2
     for item in placed.values():
         item.x += shift
-        plan.instances.append(_instance(item))
+        plan.instances.append(item.instance)
     return placed
 
 
-def _instance(item: Placed) -> Instance:
-    return Instance(item.name, item.mos.cell, item.x, item.y - item.mos.column_centre)
+def row_nets(fingers: int, end: str, other: str) -> list[str]:
+    """Column nets of a row device whose first and last fingers are dummies on the end net."""
+    inner = [end if (i - 1) % 2 == 0 else other for i in range(1, fingers)]
+    return [end] + inner + [end]
 
 
-def source_drain(plan: CellPlan, sub: Placed, even: tuple[str, str], odd: tuple[str, str]) -> dict[str, Box]:
-    """Metal2 strips over the upper and lower halves, with via1 on alternate columns."""
+def wire_columns(plan: CellPlan, sub: Placed, nets: list[str], lower: str | None, upper: str | None) -> dict[str, Box]:
+    """Metal2 strips over the lower and upper halves, with via1 on the columns of each strip's net."""
+    columns = sub.columns()
+    if len(columns) != len(nets):
+        raise ValueError(f"{sub.name}: {len(columns)} columns for {len(nets)} nets")
     strips = {}
-    for parity, (net, side) in ((0, even), (1, odd)):
-        strip = plan.add("m2", sub.strip(side), net)
-        strips[side] = strip
+    for net, side in ((lower, "lower"), (upper, "upper")):
+        if net is None:
+            continue
+        strips[side] = plan.add("m2", sub.strip(side), net)
         y1, y2 = sub.track(side)
-        for column in sub.columns(parity):
+        for column, column_net in zip(columns, nets):
+            if column_net != net:
+                continue
             xc = column.center[0]
             # The column is narrower than the via, so metal1 is widened past both via ends.
             plan.add("m1", Box(xc - 0.13, y1 - 0.05, xc + 0.13, y2 + 0.05), net)
@@ -109,235 +137,294 @@ def source_drain(plan: CellPlan, sub: Placed, even: tuple[str, str], odd: tuple[
     return strips
 
 
-def gate_bar(plan: CellPlan, pads: list[Box], side: str, x1: float | None = None,
-             x2: float | None = None, net: str | None = None) -> Box:
-    left = min(p.x1 for p in pads) if x1 is None else x1
-    right = max(p.x2 for p in pads) if x2 is None else x2
-    if side == "top":
-        y1 = min(p.y1 for p in pads)
-        box = Box(left, y1, right, y1 + BAR_HEIGHT)
+def tie_dummy(plan: CellPlan, sub: Placed, finger: int, net: str) -> Box:
+    """Joins a dummy finger's gate contact to the two columns beside it, so that every
+    terminal of the dummy is on one net."""
+    side, pad = sub.fingers()[finger]
+    columns = sub.columns()
+    left, right = columns[finger], columns[finger + 1]
+    if side == "bottom":
+        box = Box(left.x1, pad.y1, right.x2, left.y1 + 0.1)
     else:
-        y2 = max(p.y2 for p in pads)
-        box = Box(left, y2 - BAR_HEIGHT, right, y2)
+        box = Box(left.x1, left.y2 - 0.1, right.x2, pad.y2)
     return plan.add("m1", box, net)
 
 
-def tie_dummy(plan: CellPlan, dummy: Placed, ring_x: float, net: str) -> None:
-    columns = dummy.columns()
-    pads = dummy.pads("top") + dummy.pads("bottom")
-    body = Box(columns[0].x1, min(p.y1 for p in pads), columns[-1].x2, max(p.y2 for p in pads))
-    plan.add("m1", body, net)
-    y = dummy.y
-    inward = TAP_INSET if ring_x < dummy.x else -TAP_INSET
-    plan.add("m1", Box(min(body.x1, ring_x + inward), y - 0.5, max(body.x2, ring_x + inward), y + 0.5), net)
-    ring_tap(plan, ring_x, y, inward, 0.0, net)
-
-
-def ring_tap(plan: CellPlan, x: float, y: float, dx: float, dy: float, net: str, up_to: str = "m1") -> None:
-    """Joins a tap ring's local interconnect to metal, just inside the ring so that the
-    metal1 contact does not sit on the tap contact."""
-    plan.add("li", Box(min(x, x + dx) - 0.3 * (dx == 0), min(y, y + dy) - 0.3 * (dy == 0),
-                       max(x, x + dx) + 0.3 * (dx == 0), max(y, y + dy) + 0.3 * (dy == 0)), net)
-    x, y = x + dx, y + dy
-    plan.add("li", Box.around(x, y, 0.6), net)
-    plan.add("mcon", Box.around(x, y, 0.17), net)
-    plan.add("m1", Box.around(x, y, 0.4), net)
-    if up_to != "m1":
-        plan.stack(x, y, "m1", up_to, net)
-
-
-def tap_ring(plan: CellPlan, line: Box, contact: str, diffusion: str, net: str) -> None:
-    sides = [
-        Box(line.x1, line.y2, line.x2, line.y2), Box(line.x1, line.y1, line.x2, line.y1),
-        Box(line.x1, line.y1, line.x1, line.y2), Box(line.x2, line.y1, line.x2, line.y2),
-    ]
-    for side in sides:
-        strip = side.grown(0.085)
-        plan.add("li", strip, net)
-        if strip.width > strip.height:
-            cut = Box(strip.x1 + 0.3, strip.y1, strip.x2 - 0.3, strip.y2)
+def gate_bars(plan: CellPlan, sub: Placed, dummies: set[int], net: str, reach: dict[str, float]) -> dict[str, Box]:
+    """A metal1 bar over the gate contacts of the real fingers on each side, drawn out to the
+    x given for that side in `reach`."""
+    bars = {}
+    for side in ("top", "bottom"):
+        pads = [p for i, (s, p) in enumerate(sub.fingers()) if s == side and i not in dummies]
+        if not pads:
+            continue
+        x1, x2 = min(p.x1 for p in pads), max(p.x2 for p in pads)
+        if side in reach:
+            x1, x2 = min(x1, reach[side]), max(x2, reach[side])
+        if side == "top":
+            y1 = min(p.y1 for p in pads)
+            box = Box(x1, y1, x2, y1 + BAR_HEIGHT)
         else:
-            cut = Box(strip.x1, strip.y1 + 0.3, strip.x2, strip.y2 - 0.3)
+            y2 = max(p.y2 for p in pads)
+            box = Box(x1, y2 - BAR_HEIGHT, x2, y2)
+        bars[side] = plan.add("m1", box, net)
+    return bars
+
+
+def free_side(sub: Placed, side: str) -> str:
+    """The end of the row device ('left' or 'right') with no dummy contact on the given side."""
+    fingers = sub.fingers()
+    if fingers[0][0] != side:
+        return "left"
+    if fingers[-1][0] != side:
+        return "right"
+    raise ValueError(f"{sub.name}: both dummies are contacted on the {side}")
+
+
+def tap_strip(plan: CellPlan, line: Box, contact: str, diffusion: str, net: str,
+              gaps: list[tuple[float, float]] = ()) -> None:
+    """Tap diffusion with local interconnect, strapped in metal1 with contacts at the kit's pitch
+    along its length, except across the gaps."""
+    plan.add(diffusion, line, net)
+    plan.add("li", line, net)
+    if line.width > line.height:
+        cut = Box(line.x1 + 0.2, line.y1, line.x2 - 0.2, line.y2)
+        pieces = [(cut.x1, cut.x2)]
+        for low, high in sorted(gaps):
+            pieces = [p for a, b in pieces for p in ((a, min(b, low)), (max(a, high), b)) if p[1] - p[0] > 0.6]
+        for a, b in pieces:
+            plan.add(contact, Box(a, cut.y1, b, cut.y2), net)
+            plan.add("mcon", Box(a, cut.y1, b, cut.y2), net)
+            plan.add("m1", Box(a - 0.1, line.y1 - 0.05, b + 0.1, line.y2 + 0.05), net)
+    else:
+        cut = Box(line.x1, line.y1 + 0.2, line.x2, line.y2 - 0.2)
         plan.add(contact, cut, net)
-        plan.add(diffusion, strip, net)
+        plan.add("mcon", cut, net)
+        plan.add("m1", Box(line.x1 - 0.05, line.y1 - 0.1, line.x2 + 0.05, line.y2 + 0.1), net)
 
 
-def core(cells: dict[str, devices.Mos], plan: CellPlan) -> Floorplan:
+def tap_ring(plan: CellPlan, ring: Box, contact: str, diffusion: str, net: str,
+             gaps: dict[str, list[tuple[float, float]]] | None = None) -> dict[str, Box]:
+    gaps = gaps or {}
+    half = TAP_WIDTH / 2
+    sides = {
+        "top": Box(ring.x1 - half, ring.y2 - half, ring.x2 + half, ring.y2 + half),
+        "bottom": Box(ring.x1 - half, ring.y1 - half, ring.x2 + half, ring.y1 + half),
+        "left": Box(ring.x1 - half, ring.y1 + half, ring.x1 + half, ring.y2 - half),
+        "right": Box(ring.x2 - half, ring.y1 + half, ring.x2 + half, ring.y2 - half),
+    }
+    for name, line in sides.items():
+        tap_strip(plan, line, contact, diffusion, net, gaps.get(name, []))
+    return sides
+
+
+def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int]) -> Floorplan:
     floor = Floorplan(plan)
     exits = floor.exits
-    dn1, dn2, dp = cells["DN1"], cells["DN2"], cells["DP"]
     m1a, m1b, mb1 = cells["M1a"], cells["M1b"], cells["MB1"]
     m2a, m2b, mb2 = cells["M2a"], cells["M2b"], cells["MB2"]
     m3 = cells["M3"]
 
-    # nmos rows
-    bar_n = max(p.y1 for p in m1a.top_pads) + BAR_HEIGHT
-    pitch = 2 * bar_n + 1.0
-    row1 = place_row(plan, [("D1L", dn1, 0.0), ("M1a", m1a, END_GAP), ("MB1", mb1, MIDDLE_GAP),
-                            ("M1b", m1b, MIDDLE_GAP), ("D1R", dn1, END_GAP)], 0.0)
-    row2 = place_row(plan, [("D2L", dn2, 0.0), ("M2a", m2a, END_GAP), ("MB2", mb2, MIDDLE_GAP),
-                            ("M2b", m2b, MIDDLE_GAP), ("D2R", dn2, END_GAP)], pitch)
+    # nmos rows: half, replica between its dummies, mirrored half
+    bar_n = max(p.y1 for p in m1a.top_pads) - m1a.column_centre + BAR_HEIGHT
+    pitch = 2 * bar_n + ROW_GAP
+    row1 = place_row(plan, [("M1a", m1a, 0.0, False), ("MB1", mb1, MIDDLE_GAP, False),
+                            ("M1b", m1b, MIDDLE_GAP, True)], 0.0)
+    row2 = place_row(plan, [("M2a", m2a, 0.0, False), ("MB2", mb2, MIDDLE_GAP, False),
+                            ("M2b", m2b, MIDDLE_GAP, True)], pitch)
+    floor.rows.update(row1)
+    floor.rows.update(row2)
     y1, y2 = 0.0, pitch
 
     # pmos row
-    out_bus_y = (y2 + bar_n + 0.6, y2 + bar_n + 2.6)
+    cg_rail_y = (y2 + bar_n + 0.4, y2 + bar_n + 1.0)
+    out_bus_y = (cg_rail_y[1] + 0.8, cg_rail_y[1] + 2.8)
     well_bottom = out_bus_y[1] + 1.2
-    bar_p = max(p.y1 for p in m3.top_pads) + BAR_HEIGHT
-    y3 = well_bottom + 1.2 + bar_p
-    row3 = place_row(plan, [("D3L", dp, 0.0), ("M3", m3, END_GAP), ("D3R", dp, END_GAP)], y3)
-    well_top = y3 + bar_p + 1.2
-    well_ring = Box(row3["D3L"].bbox.x1 - 1.5, well_bottom, row3["D3R"].bbox.x2 + 1.5, well_top)
+    bar_p = max(p.y1 for p in m3.top_pads) - m3.column_centre + BAR_HEIGHT
+    y3 = well_bottom + 1.5 + bar_p
+    row3 = place_row(plan, [("M3", m3, 0.0, False)], y3)
+    floor.rows.update(row3)
+    p = row3["M3"]
+    well_top = y3 + bar_p + 1.5
+    well_ring = Box(p.bbox.x1 - WELL_MARGIN, well_bottom, p.bbox.x2 + WELL_MARGIN, well_top)
 
-    nmos_left = min(row1["D1L"].bbox.x1, row2["D2L"].bbox.x1)
-    nmos_right = max(row1["D1R"].bbox.x2, row2["D2R"].bbox.x2)
-    guard = Box(min(nmos_left - RING_MARGIN, well_ring.x1 - 3.0), y1 - bar_n - RING_MARGIN,
-                max(nmos_right + RING_MARGIN, well_ring.x2 + 3.0), well_top + 3.0)
+    nmos_left = row1["M1a"].bbox.x1 - 2.0
+    nmos_right = row1["M1b"].bbox.x2 + 2.0
+    guard = Box(min(nmos_left - RING_MARGIN, well_ring.x1 - 2.5), y1 - bar_n - 2.0 - RING_MARGIN,
+                max(nmos_right + RING_MARGIN, well_ring.x2 + 2.5), well_top + 3.5)
     floor.guard_ring, floor.well_ring = guard, well_ring
 
-    # row 1: M1a MB1 M1b
+    # row 1: source and drain strips
+    n1 = row_nets(int(fingers["M1"]) // 2 + 2, "S", "A")
+    strips1 = {name: wire_columns(plan, row1[name], n1, "S", "A") for name in ("M1a", "M1b")}
+    island1 = ["VSS", "VSS", "NB", "NB"]
+    wire_columns(plan, row1["MB1"], island1, None, "NB")
     for name in ("M1a", "M1b"):
-        source_drain(plan, row1[name], ("S", "lower"), ("A", "upper"))
-    source_drain(plan, row1["MB1"], ("VSS", "lower"), ("NB", "upper"))
-    left = row1["M1a"].bbox.x1 - 0.5 - CONNECTOR_WIDTH
-    right = row1["M1b"].bbox.x2 + 0.5 + CONNECTOR_WIDTH
-    top = gate_bar(plan, row1["M1a"].pads("top"), "top", x1=left, net="G1")
-    gate_bar(plan, row1["M1b"].pads("top"), "top", x2=right, net="G1")
-    # One bottom bar runs under MB1, whose gate is contacted on top only.
-    bottom = gate_bar(plan, row1["M1a"].pads("bottom") + row1["M1b"].pads("bottom"), "bottom",
-                      x1=left, x2=right, net="G1")
-    for x in (left, right - CONNECTOR_WIDTH):
-        plan.add("m1", Box(x, bottom.y1, x + CONNECTOR_WIDTH, top.y2), "G1")
-    g1_exit = (left + CONNECTOR_WIDTH / 2, y1)
-    plan.stack(*g1_exit, "m1", "m4", "G1")
-    exits.append(Exit("G1", *g1_exit, SIGNAL_WIDTH))
+        last = len(row1[name].fingers()) - 1
+        tie_dummy(plan, row1[name], 0, "S")
+        tie_dummy(plan, row1[name], last, "S")
+    mb1_vss = tie_dummy(plan, row1["MB1"], 0, "VSS")
+    tie_dummy(plan, row1["MB1"], 2, "NB")
 
-    s_bar = Box(row1["M1a"].strip("lower").x1, row1["M1a"].strip("lower").y1,
-                row1["M1b"].strip("lower").x2, row1["M1a"].strip("lower").y2)
-    plan.add("m3", s_bar, "S")
-    a_bar = Box(row1["M1a"].strip("upper").x1, row1["M1a"].strip("upper").y1,
-                row1["M1b"].strip("upper").x2, row1["M1a"].strip("upper").y2)
-    plan.add("m3", a_bar, "A")
+    s_bar = plan.add("m3", Box(strips1["M1a"]["lower"].x1, strips1["M1a"]["lower"].y1,
+                               strips1["M1b"]["lower"].x2, strips1["M1a"]["lower"].y2), "S")
+    a_bar = plan.add("m3", Box(strips1["M1a"]["upper"].x1, strips1["M1a"]["upper"].y1,
+                               strips1["M1b"]["upper"].x2, strips1["M1a"]["upper"].y2), "A")
     plan.label("A", "m3", a_bar)
     for name in ("M1a", "M1b"):
-        plan.add("via2", row1[name].strip("lower").grown(-0.05), "S")
-        plan.add("via2", row1[name].strip("upper").grown(-0.05), "A")
-    s_x = row1["M1b"].strip("lower").center[0]
-    plan.patch(Box(s_x - 1.0, s_bar.y1 + 0.15, s_x + 1.0, s_bar.y2 - 0.15), "m3", "m4", "S")
-    exits.append(Exit("S", s_x, s_bar.center[1], SUPPLY_WIDTH))
+        plan.add("via2", strips1[name]["lower"].grown(-0.05), "S")
+        plan.add("via2", strips1[name]["upper"].grown(-0.05), "A")
+    exits["S"] = s_bar
 
-    # replica gate and source
-    # VB climbs on metal3 beside MB1 to the drain of MB2, clear of the A bar.
-    mb = row1["MB1"]
-    v_x = row1["M1a"].bbox.x2 + 1.2
-    pad = mb.pads("top")[0]
-    v_y = a_bar.y2 + 0.3 + 0.4
-    plan.add("m1", Box(v_x - 0.3, pad.y1, pad.x2, max(pad.y1 + BAR_HEIGHT, v_y + 0.3)), "VB")
-    plan.stack(v_x, v_y, "m1", "m3", "VB")
-    vss_strip = mb.strip("lower")
-    plan.add("m2", Box(vss_strip.x1, guard.y1 + TAP_INSET - 0.3, vss_strip.x2, vss_strip.y2), "VSS")
-    ring_tap(plan, vss_strip.center[0], guard.y1, 0.0, TAP_INSET, "VSS", "m2")
-    # The guard ring is local interconnect only, which put over a kilohm between MB1's source
-    # and the VSS port in the resistance extraction, so the replica's source gets its own exit.
-    replica_vss = (vss_strip.center[0], (bottom.y1 + guard.y1 + TAP_INSET) / 2)
-    plan.stack(*replica_vss, "m2", "m4", "VSS")
-    exits.append(Exit("VSS", *replica_vss, SIGNAL_WIDTH))
+    # row 1 gates: top bars out to the row ends, bottom bars in to the replica, joined by a metal2 rail
+    left = row1["M1a"].bbox.x1 - 0.5 - CONNECTOR_WIDTH
+    right = row1["M1b"].bbox.x2 + 0.5 + CONNECTOR_WIDTH
+    inner_left = row1["M1a"].bbox.x2 + 0.8
+    inner_right = row1["M1b"].bbox.x1 - 0.8
+    bars_a = gate_bars(plan, row1["M1a"], dummies_of(row1["M1a"]), "G1", {"top": left, "bottom": inner_left})
+    bars_b = gate_bars(plan, row1["M1b"], dummies_of(row1["M1b"]), "G1", {"top": right, "bottom": inner_right})
+    for name, bars, expected in (("M1a", bars_a, "left"), ("M1b", bars_b, "right")):
+        if free_side(row1[name], "top") != expected:
+            raise ValueError(f"{name}: the top gate bar cannot reach the {expected} end of the row")
+    bottom = bars_a["bottom"]
+    g1_rail = plan.add("m2", Box(left - 1.5, bottom.y1, right, bottom.y2), "G1")
+    for x in (left, right - CONNECTOR_WIDTH):
+        plan.add("m1", Box(x, bottom.y1, x + CONNECTOR_WIDTH, bars_a["top"].y2), "G1")
+        plan.add("via1", Box(x + 0.1, bottom.y1 + 0.09, x + CONNECTOR_WIDTH - 0.1, bottom.y2 - 0.09), "G1")
+    for bar in (bars_a["bottom"], bars_b["bottom"]):
+        via_row(plan, "via1", bar, "G1")
+    g1_x = left - 1.0
+    plan.stack(g1_x, bottom.center[1], "m2", "m4", "G1")
+    exits["G1"] = Box.around(g1_x, bottom.center[1], 1.0)
 
-    # row 2: M2a MB2 M2b
+    # replica source straight down to the guard ring
+    plan.add("m1", Box(mb1_vss.x1, guard.y1, mb1_vss.x2, mb1_vss.y2), "VSS")
+
+    # row 2: source and drain strips
+    n2 = row_nets(int(fingers["M2"]) // 2 + 2, "A", "OUT")
+    strips2 = {name: wire_columns(plan, row2[name], n2, "A", "OUT") for name in ("M2a", "M2b")}
+    island2 = ["VB", "VB", "NB", "NB"]
+    wire_columns(plan, row2["MB2"], island2, "NB", None)
     for name in ("M2a", "M2b"):
-        source_drain(plan, row2[name], ("A", "lower"), ("OUT", "upper"))
-    source_drain(plan, row2["MB2"], ("NB", "lower"), ("VB", "upper"))
-    left2 = row2["M2a"].bbox.x1 - 0.5 - CONNECTOR_WIDTH
-    right2 = row2["M2b"].bbox.x2 + 0.5 + CONNECTOR_WIDTH
-    all_top = row2["M2a"].pads("top") + row2["MB2"].pads("top") + row2["M2b"].pads("top")
-    all_bottom = row2["M2a"].pads("bottom") + row2["MB2"].pads("bottom") + row2["M2b"].pads("bottom")
-    top2 = gate_bar(plan, all_top, "top", x1=left2, x2=right2, net="IBIAS")
-    bottom2 = gate_bar(plan, all_bottom, "bottom", x1=left2, x2=right2, net="IBIAS")
-    for x in (left2, right2 - CONNECTOR_WIDTH):
-        plan.add("m1", Box(x, bottom2.y1, x + CONNECTOR_WIDTH, top2.y2), "IBIAS")
-    ibias_exit = (right2 - CONNECTOR_WIDTH / 2, y2)
-    plan.stack(*ibias_exit, "m1", "m4", "IBIAS")
-    exits.append(Exit("IBIAS", *ibias_exit, SIGNAL_WIDTH))
+        last = len(row2[name].fingers()) - 1
+        tie_dummy(plan, row2[name], 0, "A")
+        tie_dummy(plan, row2[name], last, "A")
+    mb2_vb = tie_dummy(plan, row2["MB2"], 0, "VB")
+    tie_dummy(plan, row2["MB2"], 2, "NB")
 
     # bridges between the rows
-    for lower, upper in (("M1a", "M2a"), ("M1b", "M2b"), ("MB1", "MB2")):
-        a, b = row1[lower].strip("upper"), row2[upper].strip("lower")
-        x1, x2 = max(a.x1, b.x1), min(a.x2, b.x2)
-        if x2 - x1 < 0.3:
-            raise ValueError(f"{lower} and {upper} do not line up")
-        net = "NB" if lower == "MB1" else "A"
-        bridge = plan.add("m2", Box(x1, a.y1, x2, b.y2), net)
-        if net == "NB":
-            plan.label("NB", "m2", bridge)
+    for lower, upper in (("M1a", "M2a"), ("M1b", "M2b")):
+        a, b = strips1[lower]["upper"], strips2[upper]["lower"]
+        plan.add("m2", Box(max(a.x1, b.x1), a.y1, min(a.x2, b.x2), b.y2), "A")
+    nb_low = row1["MB1"].columns()[2:]
+    nb_high = row2["MB2"].columns()[2:]
+    nb = plan.add("m2", Box(max(nb_low[0].x1, nb_high[0].x1) - 0.05, row1["MB1"].track("upper")[0],
+                            min(nb_low[1].x2, nb_high[1].x2) + 0.05, row2["MB2"].track("lower")[1]), "NB")
+    plan.label("NB", "m2", nb)
 
-    # replica drain to its gate, on metal3
-    vb_strip = row2["MB2"].strip("upper")
-    plan.add("m2", Box(v_x - 0.3, vb_strip.y1, vb_strip.x2, vb_strip.y2), "VB")
-    vb_top = vb_strip.center[1]
-    plan.add("m3", Box(v_x - 0.3, v_y - 0.3, v_x + 0.3, vb_top + 0.3), "VB")
-    plan.stack(v_x, vb_top, "m2", "m4", "VB")
-    exits.append(Exit("VB", v_x, vb_top, SIGNAL_WIDTH))
+    # replica gate (VB) up to the replica cascode's drain, with its exit beside the replica
+    side, pad = row1["MB1"].fingers()[1]
+    if side != "top":
+        raise ValueError("MB1: the replica's gate must be contacted on top")
+    mid = pitch / 2
+    island_x1 = row1["MB1"].bbox.x1
+    vb_x = island_x1 - 0.9
+    plan.add("m1", Box(pad.x1, pad.y1, pad.x2, mid + 0.25), "VB")
+    plan.add("m1", Box(vb_x - 0.3, mid - 0.25, pad.x2, mid + 0.25), "VB")
+    plan.add("m1", Box(mb2_vb.x1, mid - 0.25, mb2_vb.x2, mb2_vb.y2), "VB")
+    plan.stack(vb_x, mid, "m1", "m4", "VB")
+    exits["VB"] = Box.around(vb_x, mid, 1.0)
+    plan.label("VB", "m1", Box(vb_x - 0.3, mid - 0.25, vb_x + 0.3, mid + 0.25))
 
-    # cascode drains to the output bus
-    bus = Box(row2["M2a"].strip("upper").x1, out_bus_y[0], row2["M2b"].strip("upper").x2, out_bus_y[1])
-    plan.add("m2", bus, "OUT")
+    # row 2 gates (CG): top bars out to the row ends, bottom bars in, all joined on a metal3 rail above
+    left2 = row2["M2a"].bbox.x1 - 0.5 - CONNECTOR_WIDTH
+    right2 = row2["M2b"].bbox.x2 + 0.5 + CONNECTOR_WIDTH
+    inner_left2 = row2["M2a"].bbox.x2 + 0.7
+    inner_right2 = row2["M2b"].bbox.x1 - 0.7
+    bars_a2 = gate_bars(plan, row2["M2a"], dummies_of(row2["M2a"]), "CG", {"top": left2, "bottom": inner_left2})
+    bars_b2 = gate_bars(plan, row2["M2b"], dummies_of(row2["M2b"]), "CG", {"top": right2, "bottom": inner_right2})
+    rail = plan.add("m3", Box(left2, cg_rail_y[0], right2 + 2.0, cg_rail_y[1]), "CG")
+    rail_y = rail.center[1]
+    for x in (left2 + CONNECTOR_WIDTH / 2, right2 - CONNECTOR_WIDTH / 2):
+        top_bar = bars_a2["top"]
+        plan.add("m1", Box(x - CONNECTOR_WIDTH / 2, top_bar.y1, x + CONNECTOR_WIDTH / 2, rail_y + 0.3), "CG")
+        plan.stack(x, rail_y, "m1", "m3", "CG")
+    for x in (inner_left2 - 0.15, inner_right2 + 0.15):
+        bar_y = bars_a2["bottom"].center[1]
+        plan.add("m1", Box(x - 0.25, bars_a2["bottom"].y1, x + 0.25, bars_a2["bottom"].y2), "CG")
+        plan.add("via1", Box(x - 0.13, bar_y - 0.13, x + 0.13, bar_y + 0.13), "CG")
+        plan.add("m2", Box(x - 0.25, bar_y - 0.25, x + 0.25, rail_y + 0.25), "CG")
+        plan.add("via2", Box(x - 0.17, rail_y - 0.17, x + 0.17, rail_y + 0.17), "CG")
+    side, pad = row2["MB2"].fingers()[1]
+    if side != "top":
+        raise ValueError("MB2: the replica cascode's gate must be contacted on top")
+    plan.add("m1", Box(pad.x1, pad.y1, pad.x2, rail_y + 0.3), "CG")
+    plan.stack(pad.center[0], rail_y, "m1", "m3", "CG")
+    cg_x = right2 + 1.5
+    plan.stack(cg_x, rail_y, "m3", "m4", "CG")
+    exits["CG"] = Box.around(cg_x, rail_y, 1.0)
+
+    # cascode and pmos drains to the output bus
+    bus = plan.add("m2", Box(row2["M2a"].bbox.x1, out_bus_y[0], well_ring.x2 - 1.0, out_bus_y[1]), "OUT")
     for name in ("M2a", "M2b"):
-        strip = row2[name].strip("upper")
+        strip = strips2[name]["upper"]
         plan.add("m2", Box(strip.x1, strip.y1, strip.x2, bus.y2), "OUT")
-    out_x = row2["M2a"].strip("upper").center[0]
-    plan.patch(Box(out_x - 1.0, bus.y1 + 0.2, out_x + 1.0, bus.y2 - 0.2), "m2", "m4", "OUT")
-    exits.append(Exit("OUT", out_x, bus.center[1], SUPPLY_WIDTH))
+    exits["OUT"] = bus
 
     # pmos row
-    p = row3["M3"]
-    source_drain(plan, p, ("VDD", "upper"), ("OUT", "lower"))
+    n3 = row_nets(int(fingers["M3"]) + 2, "VDD", "OUT")
+    strips3 = wire_columns(plan, p, n3, "OUT", "VDD")
+    tie_dummy(plan, p, 0, "VDD")
+    tie_dummy(plan, p, len(p.fingers()) - 1, "VDD")
+    if free_side(p, "top") != "left":
+        raise ValueError("M3: the top gate bar cannot reach the left end of the row")
     left3 = p.bbox.x1 - 0.5 - CONNECTOR_WIDTH
     right3 = p.bbox.x2 + 0.5 + CONNECTOR_WIDTH
-    top3 = gate_bar(plan, p.pads("top"), "top", x1=left3, x2=right3, net="G3")
-    bottom3 = gate_bar(plan, p.pads("bottom"), "bottom", x1=left3, x2=right3, net="G3")
-    for x in (left3, right3 - CONNECTOR_WIDTH):
-        plan.add("m1", Box(x, bottom3.y1, x + CONNECTOR_WIDTH, top3.y2), "G3")
-    g3_exit = (left3 + CONNECTOR_WIDTH / 2, y3)
-    plan.stack(*g3_exit, "m1", "m4", "G3")
-    exits.append(Exit("G3", *g3_exit, SIGNAL_WIDTH))
-    lower = p.strip("lower")
-    x1, x2 = max(bus.x1, lower.x1), min(bus.x2, lower.x2)
-    plan.add("m2", Box(x1, bus.y1, x2, lower.y2), "OUT")
+    bars3 = gate_bars(plan, p, dummies_of(p), "G3", {"top": left3, "bottom": right3})
+    lower = strips3["lower"]
+    plan.add("m2", Box(max(bus.x1, lower.x1), bus.y1, min(bus.x2, lower.x2), lower.y2), "OUT")
 
-    rail = Box(well_ring.x1, well_top - 0.8, well_ring.x2, well_top + 1.2)
-    plan.add("m2", rail, "VDD")
-    upper = p.strip("upper")
-    plan.add("m2", Box(upper.x1, upper.y1, upper.x2, rail.y2), "VDD")
-    for x in (well_ring.x1 + 1.0, well_ring.x2 - 1.0, well_ring.center[0]):
-        ring_tap(plan, x, well_top, 0.0, -TAP_INSET, "VDD", "m2")
-    vdd_x = free_x(exits, upper.x1 + SUPPLY_WIDTH, upper.x2 - SUPPLY_WIDTH, SUPPLY_WIDTH)
-    plan.patch(Box(vdd_x - 1.0, rail.y1 + 0.2, vdd_x + 1.0, rail.y2 - 0.2), "m2", "m4", "VDD")
-    exits.append(Exit("VDD", vdd_x, rail.center[1], SUPPLY_WIDTH))
+    # G3 joins its two bars over the top of the well on metal3
+    rail3 = Box(well_ring.x1, well_top + 0.5, well_ring.x2, well_top + 1.1)
+    over = well_top + 2.0
+    g3_left = (left3 + CONNECTOR_WIDTH / 2, bars3["top"].center[1])
+    g3_right = (right3 - CONNECTOR_WIDTH / 2, bars3["bottom"].center[1])
+    for x, y in (g3_left, g3_right):
+        plan.stack(x, y, "m1", "m3", "G3")
+        plan.add("m3", Box(x - 0.3, y - 0.3, x + 0.3, over + 0.3), "G3")
+    plan.add("m3", Box(g3_left[0] - 0.3, over - 0.3, g3_right[0] + 0.3, over + 0.3), "G3")
+    plan.stack(*g3_left, "m3", "m4", "G3")
+    exits["G3"] = Box.around(*g3_left, 1.0)
 
-    # dummies
-    for row, left_name, right_name, ring, net in (
-        (row1, "D1L", "D1R", guard, "VSS"), (row2, "D2L", "D2R", guard, "VSS"),
-        (row3, "D3L", "D3R", well_ring, "VDD"),
-    ):
-        tie_dummy(plan, row[left_name], ring.x1, net)
-        tie_dummy(plan, row[right_name], ring.x2, net)
+    # supply rail and well ties
+    vdd = plan.add("m2", Box(well_ring.x1 + 0.5, rail3.y1 - 1.6, well_ring.x2 - 0.5, rail3.y1 - 0.3), "VDD")
+    upper = strips3["upper"]
+    plan.add("m2", Box(upper.x1, upper.y1, upper.x2, vdd.y2), "VDD")
+    exits["VDD"] = vdd
 
-    # rings and well
+    # rings, the tap strip between the nmos rows and the well
+    gap = [(row1["MB1"].bbox.x1 - 1.8, row1["MB1"].bbox.x2 + 1.2)]
+    strip = Box(guard.x1, mid - TAP_WIDTH / 2, guard.x2, mid + TAP_WIDTH / 2)
+    tap_strip(plan, strip, "psc", "psd", "VSS", gap)
     tap_ring(plan, guard, "psc", "psd", "VSS")
-    tap_ring(plan, well_ring, "nsc", "nsd", "VDD")
-    plan.add("nwell", well_ring.grown(0.085 + 0.4))
-    vss_x = guard.x2 - 3.0
-    ring_tap(plan, vss_x, guard.y2, 0.0, -TAP_INSET, "VSS", "m4")
-    exits.append(Exit("VSS", vss_x, guard.y2 - TAP_INSET, SUPPLY_WIDTH))
+    well_sides = tap_ring(plan, well_ring, "nsc", "nsd", "VDD")
+    # well ring to the supply rail, in metal1 over the width of the rail
+    top_side = well_sides["top"]
+    plan.add("m1", Box(vdd.x1, vdd.y1, vdd.x2, top_side.y2), "VDD")
+    via_row(plan, "via1", Box(vdd.x1, vdd.y1, vdd.x2, vdd.y2), "VDD")
+    plan.add("nwell", well_ring.grown(TAP_WIDTH / 2 + 0.4))
+    exits["VSS"] = guard
     return floor
 
 
-def free_x(exits: list[Exit], low: float, high: float, width: float) -> float:
-    """The position in [low, high] farthest from every exit already taken."""
-    def clearance(x: float) -> float:
-        return min((abs(x - e.x) - (width + e.width) / 2 for e in exits), default=float("inf"))
+def dummies_of(sub: Placed) -> set[int]:
+    return {0, len(sub.fingers()) - 1}
 
-    steps = max(1, int((high - low) / 0.25))
-    return max((low + (high - low) * i / steps for i in range(steps + 1)), key=clearance)
+
+def via_row(plan: CellPlan, via: str, box: Box, net: str) -> None:
+    """A via strip inside a wire box, kept back from its ends and sides."""
+    inset = {"via1": 0.09, "via2": 0.1, "via3": 0.1, "mcon": 0.06}[via]
+    plan.add(via, Box(box.x1 + inset + 0.05, box.y1 + inset, box.x2 - inset - 0.05, box.y2 - inset), net)
 
 
 def spirals_from(design: dict) -> dict[str, Spiral]:
@@ -345,5 +432,6 @@ def spirals_from(design: dict) -> dict[str, Spiral]:
     for name in ("Lg", "Ls", "Ld"):
         values = design["spiral"][name]
         found[name] = Spiral(name, f"{design['cell']}_{name.lower()}", int(values["turns"]),
-                             float(values["width_um"]), float(values["spacing_um"]), float(values["outer_um"]))
+                             float(values["width_um"]), float(values["spacing_um"]), float(values["outer_um"]),
+                             orient=ORIENTS[name])
     return found

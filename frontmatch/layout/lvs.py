@@ -86,16 +86,18 @@ def own_lvs(outdir: Path, design: dict, kit: dict) -> dict:
     return result
 
 
-def shorted_transistor(nodes: list[str], model: str) -> bool:
+def shorted_transistor(nodes: list[str], model: str, body: bool = True) -> bool:
     """A transistor whose terminals all sit on one net, counting the subnodes of a resistance
-    extraction (VSS.t3) as their net."""
+    extraction (VSS.t3) as their net. With body=False the bulk is not counted, which finds the
+    dummy fingers whose drain, gate and source are tied together over a body on another net."""
+    terminals = nodes if body else nodes[:3]
     return (re.match(r"sky130_fd_pr__[np]fet_", model) is not None
-            and len({node.split(".")[0] for node in nodes}) == 1)
+            and len({node.split(".")[0] for node in terminals}) == 1)
 
 
 def drop_shorted_dummies(text: str, cell: str) -> tuple[str, list[str]]:
-    """Removes transistor instances of the top cell whose every terminal is on one net.
-    Netgen keeps them, and the sign-off's LVS drops them in the same way."""
+    """Removes transistor instances of the top cell whose drain, gate and source are on one net.
+    Netgen keeps them."""
     joined = re.sub(r"\n\+", " ", text)
     kept, dropped, inside = [], [], False
     for line in joined.splitlines():
@@ -105,7 +107,8 @@ def drop_shorted_dummies(text: str, cell: str) -> tuple[str, list[str]]:
         elif words[:1] == [".ends"]:
             inside = False
         elif inside and words and words[0].upper().startswith("X"):
-            if shorted_transistor(words[1:-1], words[-1]):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if shorted_transistor(nodes[:-1], nodes[-1], body=False):
                 dropped.append(words[0])
                 continue
         kept.append(line)

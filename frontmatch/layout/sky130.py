@@ -11,7 +11,7 @@ import jinja2
 from .. import kit as kits
 from ..paths import ROOT, TEMPLATES
 from . import assembly, devices, floorplan, lvs, spiral
-from .extraction import resistance_with_capacitance, with_spirals
+from .extraction import check_gates, check_places, gates_on_contacts, resistance_with_capacitance, with_spirals
 from .floorplan import PORTS, STANDIN_PORTS
 
 KLAYOUT_THREADS = 2
@@ -41,24 +41,26 @@ def gencells(design: dict, kit: dict) -> list[tuple[str, str, dict]]:
         parameters.update(extra)
         cells.append((key, devices_[m["kind"]], parameters))
 
+    # Each half of M1 and M2 has a dummy finger at either end, on the same diffusion, and
+    # the replicas sit between dummies of their own at the same finger pitch.
     for main, replica in (("M1", "MB1"), ("M2", "MB2")):
         fingers = int(design["mos"][main]["fingers"])
-        if fingers < 2:
-            raise ValueError(f"{main} needs at least two fingers to sit either side of {replica}")
+        if fingers % 4:
+            raise ValueError(f"{main}: the two halves need an even number of fingers each, got {fingers}")
         if int(design["mos"][replica]["fingers"]) != 1:
             raise ValueError(f"{replica}: the common-centroid row holds a one-finger replica only")
-        mos(f"{main}a", main, fingers // 2)
-        mos(f"{main}b", main, fingers - fingers // 2)
-    # The lower replica's gate is contacted on top only, so that the gate bar of M1 can pass beneath it.
-    mos("MB1", "MB1", 1, topc=1, botc=0)
-    mos("MB2", "MB2", 1)
-    mos("M3", "M3", int(design["mos"]["M3"]["fingers"]))
-    mos("DN1", "M1", 1)
-    mos("DN2", "M2", 1)
-    mos("DP", "M3", 1)
+        mos(f"{main}a", main, fingers // 2 + 2)
+        mos(f"{main}b", main, fingers // 2 + 2)
+        mos(replica, replica, 3)
+    if int(design["mos"]["M3"]["fingers"]) % 2:
+        raise ValueError("M3: the row needs an even number of fingers")
+    mos("M3", "M3", int(design["mos"]["M3"]["fingers"]) + 2)
     for name, c in design["cap"].items():
+        columns = int(c.get("columns", 1))
+        if int(c["units"]) % columns:
+            raise ValueError(f"{name}: {c['units']} units do not fill {columns} columns")
         cells.append((f"C_{name}", devices_["mim"],
-                      {"w": c["width_um"], "l": c["length_um"], "nx": 1, "ny": int(c["units"])}))
+                      {"w": c["width_um"], "l": c["length_um"], "nx": columns, "ny": int(c["units"]) // columns}))
     for name, r in design["res"].items():
         if int(r["units"]) != 1:
             raise ValueError(f"{name}: resistors of more than one unit are not laid out yet")
@@ -151,9 +153,12 @@ def build(design: dict, kit: dict | None = None, outdir: Path | None = None) -> 
     shutil.copy(standin / f"{cell}_lvs.spice", outdir / f"{cell}_standin.spice")
     extracted = outdir / f"{cell}_extracted.spice"
     lumped = standin / f"{cell}_r_lumped_c.spice"
-    lumped.write_text(resistance_with_capacitance((standin / f"{cell}_rc.spice").read_text(),
+    check_places((standin / f"{cell}_flat.res.ext").read_text(), (standin / f"{cell}_flat.ext").read_text())
+    lumped.write_text(resistance_with_capacitance(gates_on_contacts((standin / f"{cell}_rc.spice").read_text()),
                                                   (standin / f"{cell}_c.spice").read_text(), f"{cell}_flat"))
-    extracted.write_text(with_spirals(lumped, design, f"{cell}_flat"))
+    netlist = with_spirals(lumped, design, layouts["standin"], f"{cell}_flat")
+    check_gates(netlist)
+    extracted.write_text(netlist)
 
     facts = geometry_facts(layouts["drawn"])
     (outdir / "spirals.json").write_text(json.dumps(facts, indent=2) + "\n")
@@ -179,7 +184,9 @@ def geometry_facts(layout: assembly.Layout) -> dict:
             "outer_um": spiral.outer,
             "keepout_um": spiral.keepout,
             "centre_um": [ox, oy],
-            "terminals_um": {t: [round(ox + x, 3), round(oy + y, 3)] for t, (x, y) in spiral.terminals.items()},
+            "orient": spiral.orient,
+            "terminals_um": {t: [round(ox + spiral.placed(x, y)[0], 3), round(oy + spiral.placed(x, y)[1], 3)]
+                             for t, (x, y) in spiral.terminals.items()},
             "metal": "met5",
             "underpass": "met4",
         }

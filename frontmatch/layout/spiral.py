@@ -3,6 +3,8 @@ from dataclasses import dataclass
 from .geometry import Box, CellPlan
 
 KEEPOUT_UM = 20.0
+# Magic's orientations as (a, b, d, e): x' = a x + b y, y' = d x + e y
+TRANSFORMS = {"0": (1, 0, 0, 1), "90": (0, 1, -1, 0), "90h": (0, -1, -1, 0), "h": (-1, 0, 0, 1)}
 RING_GAP_UM = 4.0
 
 
@@ -15,6 +17,12 @@ class Spiral:
     spacing: float
     outer: float
     keepout: float = KEEPOUT_UM
+    orient: str = "0"
+
+    def placed(self, x: float, y: float) -> tuple[float, float]:
+        """A point of the cell in the parent's frame, about the cell's origin."""
+        a, b, d, e = TRANSFORMS[self.orient]
+        return (a * x + b * y, d * x + e * y)
 
     def half_side(self, ring: int) -> float:
         """Half side of the centre line of ring `ring`, counted from the outside."""
@@ -70,7 +78,7 @@ def draw(spiral: Spiral) -> CellPlan:
 
     # substrate ring at the edge of the keep-out
     ring_top = tap_ring(plan, spiral.ring_half, RING_GAP_UM)
-    plan.label("sub", "li", ring_top, 3)
+    plan.label("sub", "m1", ring_top, 3)
 
     # turns
     points = spiral.path()
@@ -87,7 +95,8 @@ def draw(spiral: Spiral) -> CellPlan:
 
 
 def tap_ring(plan: CellPlan, half: float, gap: float) -> Box:
-    """Substrate tap ring centred on the origin, opened at the middle of its lower side."""
+    """Substrate tap ring centred on the origin, opened at the middle of its lower side, and
+    strapped in metal1 with contacts along its length."""
     top = None
     sides = [
         (-half, half, half, half),
@@ -97,11 +106,13 @@ def tap_ring(plan: CellPlan, half: float, gap: float) -> Box:
         (gap / 2, -half, half, -half),
     ]
     for x1, y1, x2, y2 in sides:
-        line = Box(x1, y1, x2, y2).grown(0.085)
+        line = Box(x1, y1, x2, y2).grown(0.25)
         contact = shortened(line, 0.3)
         plan.add("li", line)
         plan.add("psc", contact)
         plan.add("psd", line)
+        plan.add("mcon", contact)
+        plan.add("m1", line.grown(0.05))
         top = top or line
     return top
 

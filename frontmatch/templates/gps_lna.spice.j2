@@ -22,10 +22,11 @@ X{{ name }} {{ a }} {{ b }} VSS {{ kit.devices.resistor }} L={{ r.length_um }} m
 
 * bias reference and cascode gate
 {{ res('Rc', 'IBIAS', 'VB') }}
-{{ mos('MB2', 'VB', 'IBIAS', 'NB', 'VSS') }}
+{{ res('Rcas', 'IBIAS', 'CG') }}
+{{ mos('MB2', 'VB', 'CG', 'NB', 'VSS') }}
 {{ mos('MB1', 'NB', 'VB', 'VSS', 'VSS') }}
 {{ mim('Cvb', 'VB', 'VSS') }}
-{{ mim('Ccas', 'IBIAS', 'VSS') }}
+{{ mim('Ccas', 'CG', 'VSS') }}
 
 * input network
 {{ spiral('Lg', 'RFIN', 'G') }}
@@ -37,7 +38,7 @@ X{{ name }} {{ a }} {{ b }} VSS {{ kit.devices.resistor }} L={{ r.length_um }} m
 * transconductors and cascode
 {{ mos('M1', 'A', 'G1', 'S', 'VSS') }}
 {{ spiral('Ls', 'S', 'VSS') }}
-{{ mos('M2', 'OUT', 'IBIAS', 'A', 'VSS') }}
+{{ mos('M2', 'OUT', 'CG', 'A', 'VSS') }}
 {{ mos('M3', 'OUT', 'G3', 'VDD', 'VDD') }}
 {{ res('Rf', 'OUT', 'G3') }}
 

@@ -67,6 +67,10 @@ drc off
 extract do local
 extract all
 ext2spice lvs
+# The dummy fingers sit inside the transistor cells, so the LVS netlist is flat to let them be
+# found and dropped.
+ext2spice hierarchy off
+ext2spice subcircuits top on
 ext2spice -o {{ cell }}_lvs.spice
 ext2spice hierarchy off
 ext2spice subcircuits top on
@@ -78,8 +82,8 @@ ext2spice -o {{ cell }}_c.spice
 
 # resistance extraction
 # Magic attaches device terminals to the resistor network only in a flat cell, and it leaves
-# a net out unless it is a port. Poly is skipped because extresist puts about 1 kohm in series
-# with each 5 um gate finger, several times its distributed gate resistance.
+# a net out unless it is a port. Poly stays in, so that every gate finger reaches the node of
+# its contact, and extraction.gates_on_contacts then moves each gate onto that node.
 flatten {{ cell }}_flat
 load {{ cell }}_flat
 select top cell
@@ -92,8 +96,22 @@ port make
 extract all
 ext2sim labels on
 ext2sim
+
+# one node name for each labelled place
+# A net's second label of the same text is renamed NET.pINDEX (its index in the plan), and
+# only after ext2sim, because an extra name on a net becomes an alias in the .ext file and
+# ext2spice would fold the two places into one node again.
+{%- for label in top.labels %}
+{%- set twins = top.labels | selectattr("text", "equalto", label.text) | list %}
+{%- set keeper = ((twins | selectattr("port") | list) + twins) | first %}
+{%- if twins | length > 1 and label is not sameas keeper %}
+box values {{ label.box.x1 }}um {{ label.box.y1 }}um {{ label.box.x2 }}um {{ label.box.y2 }}um
+erase labels
+label {{ label.text }}.p{{ loop.index0 }} c {{ label.layer }}
+{%- endif %}
+{%- endfor %}
+
 extresist tolerance 10
-extresist skip poly
 extresist all
 ext2spice extresist on
 ext2spice -o {{ cell }}_rc.spice
