@@ -127,3 +127,75 @@ pending entry that holds it.
      - The geometry check measures the outer diameter too, with a case that has only the
        diameter wrong.
      - Not built yet (front-match:layout:geometry_check).
+   * - R15
+     - The short transient benches may not fit CI after the RF layout pass, because taps at
+       pitch, one node a place and gates on their own nodes add nodes to the extraction.
+     - serious
+     - The cost table is measured again on each new extraction. The pass took the RC extraction
+       from 1116 to 1548 resistors.
+     - The cost table in doc/sky130_first_block.md, measured on the extraction of the pass, and
+       the CI wall time in the closing note. The bench issue sets the short forms against it.
+   * - R16
+     - A cascode decoupling on the IBIAS pin resonates with a bond wire near f0 (10 pF with
+       1 nH is 1.59 GHz), and 10 pF is 10.1 ohm at f0 against 1/gm2 of about 17.7 ohm.
+     - serious
+     - M2 and MB2 have their gates on CG, fed from IBIAS through Rcas (about 4 kohm), and Ccas
+       (36 pF, 2.8 ohm at f0) sits on CG. Nothing but Rcas and the pin's wiring is on IBIAS.
+     - ``python -m frontmatch.losses --kit sky130 --nets CG --ibias-feed 1n,1,100p`` on the
+       extraction of the pass: S21, S11, NF and the supply current are the same to the printed
+       digit with the bond wire as with the ideal source (doc/sky130_first_block.md).
+   * - L1
+     - The substrate guard ring and the n-tap ring were local interconnect with few metal taps,
+       so the M1, M2 and M3 bodies reached their supplies through hundreds of ohms (1.6 dB of
+       S21 at tt_27).
+     - serious
+     - Both rings are strapped in metal1 with contacts along every side, a tap strip runs between
+       the two NMOS rows, and the rings reach their pins through via arrays.
+     - The loss table of the pass (VSS 1.20 dB, VDD 0.57 dB at tt_27, most of it in the
+       extracted substrate and n-well sheets, which doc/sky130_first_block.md says are trusted
+       to their order of magnitude at best) and S21 in ``signoff run``.
+   * - L2
+     - Cb sat far from Ld's T terminal behind a long thin track (1.0 dB).
+     - serious
+     - Cb is two columns of four units beside Ld, with both top plates on one bar that T's
+       top-metal strap runs along.
+     - The loss table of the pass (T 0.04 dB against 0.44 dB before).
+   * - L3
+     - The dummy fingers were separate cells 2.5 um from the end fingers, so each end finger
+       still sat at a diffusion edge, and MB1 was an island with larger source and drain than
+       M1's fingers.
+     - minor
+     - Each half of M1, M2 and M3 carries a dummy finger at either end on its own diffusion,
+       tied to the neighbouring column's net. MB1 and MB2 sit between dummies of their own at
+       the same finger pitch, between the mirrored halves.
+     - tests/test_layout_sky130.py (row order, finger counts and dummy gates tied), and the own
+       LVS, which drops only dummies whose drain, gate and source share a net.
+   * - L4
+     - The spirals' substrate rings had no metal tie to VSS.
+     - minor
+     - Each ring is strapped in metal1 with contacts, and bridged in metal1 to its neighbour and
+       to the core's guard ring.
+     - The Magic DRC and the spiral connectivity check of ``front-match layout``. The ring is
+       outside the stand-in extraction, so no simulated figure covers it.
+   * - L5
+     - Two resistor nodes of the extraction were both named VSS (the Ls ground terminal and the
+       port label 180 um away), which merged them and hid about 2 ohm (S21 read 0.14 dB high).
+     - serious
+     - A repeated label becomes a node of its own (NET.pINDEX), and the spiral model is
+       attached at the node of the label on its terminal.
+     - ``check_places`` on every extraction, and tests/test_extraction.py with a case of two
+       places under one name, which must fail.
+   * - L6
+     - Every gate terminal sat on its net's label node, so the gate exits (about 11 ohm of
+       single-cut vias on G1) were missing from the network.
+     - serious
+     - Poly is extracted, and each finger's gate is moved to the network node at its contact.
+       M1's gate exit is a via array.
+     - ``check_gates`` on every extraction, and tests/test_extraction.py with a gate on its
+       label node, which must fail. The loss table of the pass gives G1 0.09 dB at tt_27.
+   * - L7
+     - The strip above the spirals was almost empty, and the cell was 0.891 mm² against the
+       0.6 mm² goal.
+     - minor
+     - The core and the capacitors sit between Lg and Ld, above Ls.
+     - The area figure of ``signoff run`` (0.595 mm²).

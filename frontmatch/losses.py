@@ -186,7 +186,7 @@ def provenance(kit: dict, path: Path) -> str:
     build = build_dir(kit["name"])
     if Path(path).resolve().is_relative_to(build.resolve()):
         return f"build of commit {stamp.read(build)}"
-    return f"outside the build, checkout at {stamp.commit()}"
+    return f"outside the build, read by the checkout at {stamp.commit()}; the netlist's own commit is not recorded"
 
 
 def folder_name(label: str) -> str:

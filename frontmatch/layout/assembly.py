@@ -183,7 +183,9 @@ def build(design: dict, cells: dict, view: str) -> Layout:
     top.stack(*g3.center, "m4", "m5", "G3", size=1.3)
     top.label("G3", "m5", Box(g3_x - 1.0, g3_y - 1.0, g3_x + 1.0, g3_y + 1.0))
     g3_drop_x = c1_x2 + 5.0
-    pins.append(Pin("G3", g3_drop_x, g3.center[1], 2.0, "m5"))
+    top.add("m4", Box(g3_drop_x - 1.0, g3.center[1] - 1.0, g3_drop_x + 1.0, g3.center[1] + 1.0), "G3")
+    top.add("via4", Box(g3_drop_x - 0.65, g3.center[1] - 0.65, g3_drop_x + 0.65, g3.center[1] + 0.65), "G3")
+    pins.append(Pin("G3", g3_drop_x, g3.center[1], 1.0, "m4"))
     block(g3_drop_x, 2.0)
 
     # CG: the core's exit across to the plates of Ccas on metal5, joined by a bar above them
@@ -232,19 +234,16 @@ def build(design: dict, cells: dict, view: str) -> Layout:
     top.patch(Box(vdd_x - 2.5, vdd.y1 + 0.2, vdd_x + 2.5, vdd.y2 - 0.2), "m2", "m4", "VDD")
     top.add("m4", Box(vdd_x - 3.0, vdd.y1 - 1.2, vdd_x + 3.0, vdd.y2), "VDD")
     top.add("via4", Box(vdd_x - 2.4, vdd.y1 - 0.9, vdd_x + 2.4, vdd.y2 - 0.3), "VDD")
-    pins.append(Pin("VDD", vdd_x, vdd.y1 - 1.2, 6.0, "m5"))
-    top.add("m5", Box(vdd_x - 3.0, vdd.y1 - 1.2, vdd_x + 3.0, vdd.y2 + 3.0), "VDD")
+    top.add("m5", Box(vdd_x - 3.0, vdd.y1 - 1.2, vdd_x + 3.0, vdd.y2 + 4.8), "VDD")
     top.label("VDD", "m5", Box(vdd_x - 2.0, vdd.y2, vdd_x + 2.0, vdd.y2 + 2.0), PORTS.index("VDD") + 1, "power")
-    block(vdd_x, 6.0)
     vss_x = guard.x1 + 12.0
     top.patch(Box(vss_x - 2.5, guard.y2 - 0.2, vss_x + 2.5, guard.y2 + 0.2), "m1", "m4", "VSS")
-    top.add("m4", Box(vss_x - 3.0, guard.y2 - 0.5, vss_x + 3.0, guard.y2 + 2.2), "VSS")
-    top.add("via4", Box(vss_x - 2.4, guard.y2 + 0.5, vss_x + 2.4, guard.y2 + 1.8), "VSS")
-    pins.append(Pin("VSS", vss_x, guard.y2 - 0.5, 6.0, "m5"))
-    block(vss_x, 6.0)
+    pins.append(Pin("VSS", vss_x, guard.y2, 2.0, "m4"))
+    block(vss_x, 2.0)
 
     # channel over everything, the small passives above it
-    lowest = max(placed["C1"].bbox.y2, cg_bar.y2, out_y + 1.5, guard.y2, t_bar.y2) + 6.0
+    # Only OUT is on metal5 up here, so its strap may cross the channel.
+    lowest = max(placed["C1"].bbox.y2, cg_bar.y2, guard.y2, t_bar.y2) + 6.0
     nets = sorted({p.net for p in pins} | {"IBIAS", "RFOUT"}
                   | {n for name in TOP_LEFT + TOP_RIGHT for n in parts_nets(name)})
     track_y = {}

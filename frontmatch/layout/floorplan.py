@@ -6,7 +6,7 @@ from .spiral import Spiral
 
 TRACK_LOW = 0.3
 BAR_HEIGHT = 0.44
-CONNECTOR_WIDTH = 0.5
+CONNECTOR_WIDTH = 0.8
 MIDDLE_GAP = 3.0
 ROW_GAP = 2.0
 RING_MARGIN = 2.0
@@ -287,15 +287,16 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
         if free_side(row1[name], "top") != expected:
             raise ValueError(f"{name}: the top gate bar cannot reach the {expected} end of the row")
     bottom = bars_a["bottom"]
-    g1_rail = plan.add("m2", Box(left - 1.5, bottom.y1, right, bottom.y2), "G1")
+    plan.add("m2", Box(left - 3.4, bottom.y1, right, bottom.y2), "G1")
     for x in (left, right - CONNECTOR_WIDTH):
         plan.add("m1", Box(x, bottom.y1, x + CONNECTOR_WIDTH, bars_a["top"].y2), "G1")
         plan.add("via1", Box(x + 0.1, bottom.y1 + 0.09, x + CONNECTOR_WIDTH - 0.1, bottom.y2 - 0.09), "G1")
     for bar in (bars_a["bottom"], bars_b["bottom"]):
         via_row(plan, "via1", bar, "G1")
-    g1_x = left - 1.0
-    plan.stack(g1_x, bottom.center[1], "m2", "m4", "G1")
-    exits["G1"] = Box.around(g1_x, bottom.center[1], 1.0)
+    # The gate exit is a via array, since single cuts put about 14 ohm in series with M1's gate.
+    g1_exit = Box(left - 3.2, bottom.y1 - 1.6, left - 0.7, bottom.y2 - 0.1)
+    plan.patch(g1_exit, "m2", "m4", "G1")
+    exits["G1"] = g1_exit
 
     # replica source straight down to the guard ring
     plan.add("m1", Box(mb1_vss.x1, guard.y1, mb1_vss.x2, mb1_vss.y2), "VSS")
