@@ -5,10 +5,8 @@ from .floorplan import CAP_NETS, PORTS, RES_NETS, STANDIN_PORTS
 from .geometry import Box, CellPlan, Instance, shorts
 from .spiral import Spiral, draw
 
-RING_GAP = 4.0
 PAD_GAP = 4.0
 PART_GAP = 6.0
-STRAP_WIDTH = 6.0
 BAR_WIDTH = 3.0
 TRACK_SPACING = 1.5
 SIGNAL_TRACK = 2.0
@@ -21,7 +19,6 @@ TOP_LEFT = ["Rb", "Cvb", "Rc"]
 # leave the cell, so the reference of each sits where its bond would be.
 CORE_PORTS = {"VSS", "VDD"}
 TOP_RIGHT = ["Rcas", "Rf", "Ct", "Co"]
-TERMINAL_NETS = {net for pair in STANDIN_PORTS.values() for net in pair}
 
 
 @dataclass

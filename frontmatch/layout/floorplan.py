@@ -79,14 +79,6 @@ class Placed:
 
 
 @dataclass
-class Exit:
-    net: str
-    x: float
-    y: float
-    width: float
-
-
-@dataclass
 class Floorplan:
     top: CellPlan
     exits: dict[str, Box] = field(default_factory=dict)
@@ -255,16 +247,8 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
     floor.guard_ring, floor.well_ring = guard, well_ring
 
     # row 1: source and drain strips
-    n1 = row_nets(int(fingers["M1"]) // 2 + 2, "S", "A")
-    strips1 = {name: wire_columns(plan, row1[name], n1, "S", "A") for name in ("M1a", "M1b")}
-    island1 = ["VSS", "VSS", "NB", "NB"]
-    wire_columns(plan, row1["MB1"], island1, None, "NB")
-    for name in ("M1a", "M1b"):
-        last = len(row1[name].fingers()) - 1
-        tie_dummy(plan, row1[name], 0, "S")
-        tie_dummy(plan, row1[name], last, "S")
-    mb1_vss = tie_dummy(plan, row1["MB1"], 0, "VSS")
-    tie_dummy(plan, row1["MB1"], 2, "NB")
+    strips1, mb1_vss = wire_row(plan, row1, ("M1a", "M1b", "MB1"), int(fingers["M1"]), ("S", "A"),
+                                ["VSS", "VSS", "NB", "NB"], (None, "NB"))
 
     s_bar = plan.add("m3", Box(strips1["M1a"]["lower"].x1, strips1["M1a"]["lower"].y1,
                                strips1["M1b"]["lower"].x2, strips1["M1a"]["lower"].y2), "S")
@@ -277,15 +261,7 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
     exits["S"] = s_bar
 
     # row 1 gates: top bars out to the row ends, bottom bars in to the replica, joined by a metal2 rail
-    left = row1["M1a"].bbox.x1 - 0.5 - CONNECTOR_WIDTH
-    right = row1["M1b"].bbox.x2 + 0.5 + CONNECTOR_WIDTH
-    inner_left = row1["M1a"].bbox.x2 + 0.8
-    inner_right = row1["M1b"].bbox.x1 - 0.8
-    bars_a = gate_bars(plan, row1["M1a"], dummies_of(row1["M1a"]), "G1", {"top": left, "bottom": inner_left})
-    bars_b = gate_bars(plan, row1["M1b"], dummies_of(row1["M1b"]), "G1", {"top": right, "bottom": inner_right})
-    for name, bars, expected in (("M1a", bars_a, "left"), ("M1b", bars_b, "right")):
-        if free_side(row1[name], "top") != expected:
-            raise ValueError(f"{name}: the top gate bar cannot reach the {expected} end of the row")
+    left, right, inner_left, inner_right, bars_a, bars_b = row_gates(plan, row1, ("M1a", "M1b"), "G1", 0.8)
     bottom = bars_a["bottom"]
     plan.add("m2", Box(left - 3.4, bottom.y1, right, bottom.y2), "G1")
     for x in (left, right - CONNECTOR_WIDTH):
@@ -302,16 +278,8 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
     plan.add("m1", Box(mb1_vss.x1, guard.y1, mb1_vss.x2, mb1_vss.y2), "VSS")
 
     # row 2: source and drain strips
-    n2 = row_nets(int(fingers["M2"]) // 2 + 2, "A", "OUT")
-    strips2 = {name: wire_columns(plan, row2[name], n2, "A", "OUT") for name in ("M2a", "M2b")}
-    island2 = ["VB", "VB", "NB", "NB"]
-    wire_columns(plan, row2["MB2"], island2, "NB", None)
-    for name in ("M2a", "M2b"):
-        last = len(row2[name].fingers()) - 1
-        tie_dummy(plan, row2[name], 0, "A")
-        tie_dummy(plan, row2[name], last, "A")
-    mb2_vb = tie_dummy(plan, row2["MB2"], 0, "VB")
-    tie_dummy(plan, row2["MB2"], 2, "NB")
+    strips2, mb2_vb = wire_row(plan, row2, ("M2a", "M2b", "MB2"), int(fingers["M2"]), ("A", "OUT"),
+                               ["VB", "VB", "NB", "NB"], ("NB", None))
 
     # bridges between the rows
     for lower, upper in (("M1a", "M2a"), ("M1b", "M2b")):
@@ -338,12 +306,7 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
     plan.label("VB", "m1", Box(vb_x - 0.3, mid - 0.25, vb_x + 0.3, mid + 0.25))
 
     # row 2 gates (CG): top bars out to the row ends, bottom bars in, all joined on a metal3 rail above
-    left2 = row2["M2a"].bbox.x1 - 0.5 - CONNECTOR_WIDTH
-    right2 = row2["M2b"].bbox.x2 + 0.5 + CONNECTOR_WIDTH
-    inner_left2 = row2["M2a"].bbox.x2 + 0.7
-    inner_right2 = row2["M2b"].bbox.x1 - 0.7
-    bars_a2 = gate_bars(plan, row2["M2a"], dummies_of(row2["M2a"]), "CG", {"top": left2, "bottom": inner_left2})
-    bars_b2 = gate_bars(plan, row2["M2b"], dummies_of(row2["M2b"]), "CG", {"top": right2, "bottom": inner_right2})
+    left2, right2, inner_left2, inner_right2, bars_a2, _ = row_gates(plan, row2, ("M2a", "M2b"), "CG", 0.7)
     rail = plan.add("m3", Box(left2, cg_rail_y[0], right2 + 2.0, cg_rail_y[1]), "CG")
     rail_y = rail.center[1]
     for x in (left2 + CONNECTOR_WIDTH / 2, right2 - CONNECTOR_WIDTH / 2):
@@ -416,6 +379,40 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
     plan.add("nwell", well_ring.grown(TAP_WIDTH / 2 + 0.4))
     exits["VSS"] = guard
     return floor
+
+
+def wire_row(plan: CellPlan, row: dict[str, Placed], names: tuple[str, str, str], fingers: int,
+             nets: tuple[str, str], replica_nets: list[str], replica_strips: tuple[str | None, str | None]
+             ) -> tuple[dict[str, dict[str, Box]], Box]:
+    """Source and drain strips of an NMOS row (two halves and the replica between them), with
+    every dummy finger tied. Returns the halves' strips and the tie of the replica's first dummy."""
+    first, second, replica = names
+    end, other = nets
+    columns = row_nets(fingers // 2 + 2, end, other)
+    strips = {name: wire_columns(plan, row[name], columns, end, other) for name in (first, second)}
+    wire_columns(plan, row[replica], replica_nets, *replica_strips)
+    for name in (first, second):
+        tie_dummy(plan, row[name], 0, end)
+        tie_dummy(plan, row[name], len(row[name].fingers()) - 1, end)
+    tie = tie_dummy(plan, row[replica], 0, replica_nets[0])
+    tie_dummy(plan, row[replica], 2, replica_nets[-1])
+    return strips, tie
+
+
+def row_gates(plan: CellPlan, row: dict[str, Placed], halves: tuple[str, str], net: str, inset: float):
+    """Gate bars of the two halves: the top bars out to the row's ends, the bottom bars in
+    towards the replica. Returns the four x positions they reach, then the bars of each half."""
+    first, second = halves
+    left = row[first].bbox.x1 - 0.5 - CONNECTOR_WIDTH
+    right = row[second].bbox.x2 + 0.5 + CONNECTOR_WIDTH
+    inner_left = row[first].bbox.x2 + inset
+    inner_right = row[second].bbox.x1 - inset
+    for name, expected in ((first, "left"), (second, "right")):
+        if free_side(row[name], "top") != expected:
+            raise ValueError(f"{name}: the top gate bar cannot reach the {expected} end of the row")
+    bars_a = gate_bars(plan, row[first], dummies_of(row[first]), net, {"top": left, "bottom": inner_left})
+    bars_b = gate_bars(plan, row[second], dummies_of(row[second]), net, {"top": right, "bottom": inner_right})
+    return left, right, inner_left, inner_right, bars_a, bars_b
 
 
 def dummies_of(sub: Placed) -> set[int]:

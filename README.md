@@ -20,6 +20,8 @@ front-match layout --kit sky130 && front-match signoff --kit sky130
 
 `front-match tables` sweeps each device in ngspice and writes build/KIT/tables/DEVICE.csv with ID, gm, gds, Cgg, gm/ID, ID/W, fT = gm/(2 pi Cgg) and gm/gds, and a plot beside it. It sweeps Vgs from 0 to VDD in 10 mV steps at four values of Vds and four lengths (kits/KIT.toml, section tables), at tt and 27 C unless `--corners` and `--temps` ask for more, and runs one ngspice process a core. Cgg comes from the gate current of a 1 MHz AC run at every point, because the models' own cgg operating-point value reads far below it. Each table is then checked at one bias point (shortest length, Vds = VDD/2, gm/ID near 12 S/A) against a second simulation, and the command exits 1 if a figure misses by more than 10 %. `size` reads the tables through `frontmatch.tables.Table`, which interpolates in length, Vds and gm/ID and refuses a point outside the table.
 
+`python -m frontmatch.losses --kit sky130 [--corner tt_27]` is the loss table of the RC extraction: it simulates the sp bench, then again with the extracted resistors of one net at a time shorted, and prints S21, S11, NF and the supply current of each run. `--ibias-feed L,R[,C]` adds a run with a bond wire on the IBIAS pin.
+
 `front-match signoff --kit KIT` runs `signoff run signoff/gps_lna_KIT.toml` and returns its exit code. The commands `size`, `bench`, `mc` and `views` are not built yet and say so (see signoff/pending).
 
 ## Tools
