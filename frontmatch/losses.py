@@ -170,7 +170,7 @@ def feed_values(text: str | None) -> dict | None:
 def figures_of(log: str, label: str) -> dict[str, float]:
     try:
         found = ngspice.figures(log)
-    except ValueError as error:
+    except ngspice.SimulationError as error:
         raise LossError(f"run '{label}' printed a figure that is not a number ({error})") from None
     values = {}
     for name in FIGURES:

@@ -55,7 +55,10 @@ def figures(log: str) -> dict[str, float]:
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable figure line {line.strip()!r}") from None
     return found
 
 
