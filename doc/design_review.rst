@@ -199,3 +199,29 @@ pending entry that holds it.
      - minor
      - The core and the capacitors sit between Lg and Ld, above Ls.
      - The area figure of ``signoff run`` (0.595 mm²).
+   * - R13
+     - The layout pass alone cannot reach 12 dB at ff_100. Removing every ohm of wire resistance
+       gives back 4.3 to 4.6 dB, and 1.7 dB of wiring capacitance loss stays.
+     - serious
+     - A budget of at least 15 dB on the schematic at the worst corner. Centred on the schematic
+       with N = 60 it gives 16.3 dB at ff_100 (13.4 dB as built at e593077, not centred for
+       itself).
+     - The budget table in doc/sky130_centring.md, and S21 in ``signoff run`` on the extraction,
+       which is still missed at five corners (gps_lna_sky130:spec:s21_db).
+   * - R14
+     - Mending the mirror breaks the supply row: with the source resistance gone the current
+       rises towards N times IBIAS, and the high mismatch sample passes 6 mA.
+     - serious
+     - N is derived from the extracted mirror gain with two sigma of mismatch under 6 mA
+       (``python -m frontmatch.centring --mirror``): 0.0856 mA a finger and 5.7 % sigma give 60
+       fingers and 5.24 mA at the worst corner.
+     - idd_ma and idd_mc in ``signoff run``, and tests/test_centring.py (the finger count against
+       a hand calculation, and a case just past the limit).
+   * - R17
+     - The centring loop has no stop rule, and a later ``size`` run can overwrite the trims.
+     - minor
+     - After each trim the design file is written, the layout and extraction are rebuilt, and the
+       loop stops when the rebuild moves Re(Zin) by less than 1 ohm and the S21 peak by less
+       than 0.3 %, or fails after three passes.
+     - tests/test_centring.py (a loop that stops after two passes, one that fails after three,
+       and a peak just past its bound), and the passes in doc/sky130_centring.md.

@@ -166,7 +166,8 @@ def build(design: dict, cells: dict, view: str) -> Layout:
     # S side of Cex to the S terminal's strap
     cex_strip = placed["Cex"].strips[0]
     top.add("m4", Box(cex_strip.x1, cex_strip.y1 - 2.0, cex_strip.x2, cex_strip.y2), "S")
-    top.add("m4", Box(cex_strip.x1, cex_strip.y1 - 2.0, sx, cex_strip.y1 - 0.8), "S")
+    # The strap to S overlaps the S terminal's strap, so that no notch is left between the two.
+    top.add("m4", Box(cex_strip.x1, cex_strip.y1 - 2.0, sx, max(cex_strip.y1 - 0.8, sy + 0.5)), "S")
 
     # G3: C3's plate, from its lower end, round to the core's left stack on metal5
     g3 = exits["G3"]

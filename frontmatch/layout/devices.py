@@ -59,8 +59,8 @@ def mos(path: Path) -> Mos:
 def cap(path: Path) -> Cap:
     cell = magfile.read(path)
     shapes = sorted((Box(*rect) for rect in cell.shapes("metal4")), key=lambda box: box.x1)
-    plates = [box for box in shapes if box.width > 2.0]
-    strips = [box for box in shapes if box.width <= 2.0]
+    plates = [box for box in shapes if box.width > 1.0]
+    strips = [box for box in shapes if box.width <= 1.0]
     if not plates or len(plates) != len(strips):
         raise ValueError(f"{path.name}: expected a metal4 plate and strip for each column, "
                          f"found {len(plates)} and {len(strips)}")

@@ -1,0 +1,203 @@
+import math
+import re
+import shutil
+
+import pytest
+
+from frontmatch import centring
+from frontmatch import design as design_file
+from frontmatch.paths import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def design(sky130):
+    return design_file.load(sky130)
+
+
+def test_parametrize_names_every_centred_passive(design):
+    text = centring.parametrize((CASES / "centring_netlist.spice").read_text(), design)
+    assert f".param p_lg={design['spiral']['Lg']['outer_um']:.6g}" in text
+    assert f".param p_co={design['cap']['Co']['width_um']:.6g}" in text
+    assert "XLd OUT T VSS inductor w=12.8 s=2.0 d={p_ld} nr_r=4" in text
+    assert text.count("sky130_fd_pr__cap_mim_m3_1 l={p_c1} w={p_c1}") == 2
+    assert "X5 OUT VSS sky130_fd_pr__cap_mim_m3_1 l={p_ct} w={p_ct}" in text
+    assert "X7 T VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25" in text, "Cb is not centred"
+
+
+def test_parametrize_refuses_a_netlist_without_a_spiral(design):
+    text = (CASES / "centring_netlist.spice").read_text().replace("XLs S VSS VSS inductor", "RLs S VSS")
+    with pytest.raises(centring.CentringError, match="p_ls"):
+        centring.parametrize(text, design)
+
+
+def test_parametrize_refuses_garbled_capacitor_lines(design):
+    text = (CASES / "centring_netlist.spice").read_text().replace("l=9 w=9", "l=9 w=nine")
+    with pytest.raises(centring.CentringError, match="readable w and l"):
+        centring.parametrize(text, design)
+
+
+def test_parametrize_knows_capacitors_by_their_nets_not_their_side(design):
+    text = (CASES / "centring_netlist.spice").read_text().replace("X7 T VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25",
+                                                                  "X7 T VSS sky130_fd_pr__cap_mim_m3_1 l=26.8 w=26.8")
+    text = centring.parametrize(text, design)
+    assert "X7 T VSS sky130_fd_pr__cap_mim_m3_1 l=26.8 w=26.8" in text
+    assert "X6 OUT RFOUT sky130_fd_pr__cap_mim_m3_1 l={p_co} w={p_co}" in text
+
+
+def test_a_missing_extraction_fails(sky130, design, tmp_path):
+    with pytest.raises(FileNotFoundError):
+        centring.evaluate(sky130, design, tmp_path / "none.spice", tmp_path / "none_models.spice",
+                          [centring.current_values(design)], tmp_path)
+
+
+def test_rezin_against_hand_values():
+    assert centring.rezin(0j) == pytest.approx(50.0)
+    assert centring.rezin(1 / 3 + 0j) == pytest.approx(100.0)
+    assert centring.rezin(-1 / 3 + 0j) == pytest.approx(25.0)
+
+
+def test_figures_read_the_worst_of_the_band():
+    band = [[1.574e9, 0.1, 0.0, 0, 2.0, 0.0, 0, 3.0, 0],
+            [1.575e9, 0.2, 0.0, 0, 3.0, 0.0, 0, 2.5, 0],
+            [1.576e9, 0.05, 0.0, 0, 4.0, 0.0, 0, 4.0, 0]]
+    wide = [[1.5e9, 0, 0, 0, 1.0, 0], [1.6e9, 0, 0, 0, 5.0, 0], [1.7e9, 0, 0, 0, 2.0, 0]]
+    import numpy
+    figures = centring.figures_of(numpy.array(band), numpy.array(wide))
+    assert figures.s21_db == pytest.approx(20 * math.log10(2.0))
+    assert figures.s11_db == pytest.approx(20 * math.log10(0.2))
+    assert figures.nf_db == 2.5
+    assert figures.rezin_ohm == pytest.approx(50 * 1.2 / 0.8)
+    # parabola through 0, 13.98 and 6.02 dB: the top lies 0.137 of a step above 1.6 GHz
+    left, middle, right = 0.0, 20 * math.log10(5.0), 20 * math.log10(2.0)
+    offset = 0.5 * (left - right) / (left - 2 * middle + right)
+    assert figures.peak_hz == pytest.approx(1.6e9 + offset * 1e8)
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_score_takes_the_least_s21_and_charges_each_excess(order):
+    good = centring.Figures(order[0] + 12, -15.0, 3.0, 50.0, 1.575e9)
+    other = centring.Figures(order[1] + 12, -11.0, 3.95, 50.0, 1.575e9)
+    score = centring.score({"a": good, "b": other})
+    excess = (-11.0 - centring.S11_TARGET_DB) + (3.95 - centring.NF_TARGET_DB)
+    assert score == pytest.approx(13.0 - centring.PENALTY * excess)
+
+
+def test_search_finds_the_top_of_a_hill():
+    top = {"a": 30.0, "b": 5.0}
+
+    def batch(candidates):
+        return [-sum((c[k] / top[k] - 1) ** 2 for k in top) for c in candidates]
+
+    values, best, history = centring.search(batch, {"a": 24.0, "b": 6.0}, iterations=60, least_step=1e-4)
+    assert values["a"] == pytest.approx(30.0, rel=0.01) and values["b"] == pytest.approx(5.0, rel=0.01)
+    assert best > -1e-3
+
+
+def test_search_keeps_inside_the_limits():
+    values, _, _ = centring.search(lambda cs: [c["a"] for c in cs], {"a": 10.0}, iterations=30,
+                                   limits={"a": (2.0, 11.0)})
+    assert values["a"] == pytest.approx(11.0)
+
+
+def test_write_values_rewrites_only_the_centred_entries(tmp_path):
+    path = tmp_path / "design.toml"
+    shutil.copy(ROOT / "designs" / "sky130.toml", path)
+    before = path.read_text()
+    values = {centring.name_of(v): 11.1 for v in centring.VARIABLES}
+    text = centring.write_values(path, values)
+    assert re.search(r"^\[spiral\.Lg\]\nturns = 4\nwidth_um = 13.0\nspacing_um = 2.0\nouter_um = 11.1$", text, re.M)
+    assert re.search(r"^\[cap\.C3\]\nwidth_um = 11.1\nlength_um = 11.1\nunits = 1$", text, re.M)
+    assert re.search(r"^\[cap\.Cb\]\nwidth_um = 25.0\n", text, re.M)
+    assert text.splitlines()[:20] == before.splitlines()[:20]
+
+
+def loop(tmp_path, sky130, settle_after):
+    path = tmp_path / "design.toml"
+    shutil.copy(ROOT / "designs" / "sky130.toml", path)
+    rebuilt = []
+
+    def trim(design):
+        values = centring.current_values(design)
+        values["p_lg"] += 1.0
+        return values, {"rezin_ohm": 50.0, "peak_hz": 1.575e9}, 12.5
+
+    def measure(design):
+        if len(rebuilt) >= settle_after:
+            return {"rezin_ohm": 50.5, "peak_hz": 1.575e9 * 1.002}
+        return {"rezin_ohm": 52.0, "peak_hz": 1.575e9}
+
+    return path, lambda: centring.centre(path, sky130, trim, rebuilt.append, measure, progress=lambda _: None), rebuilt
+
+
+def test_centring_stops_once_the_rebuild_stays_put(tmp_path, sky130):
+    path, run, rebuilt = loop(tmp_path, sky130, settle_after=2)
+    start = design_file.load(sky130, path)["spiral"]["Lg"]["outer_um"]
+    history = run()
+    assert len(history) == 2 and len(rebuilt) == 2
+    assert design_file.load(sky130, path)["spiral"]["Lg"]["outer_um"] == pytest.approx(start + 2.0)
+
+
+def test_centring_fails_after_three_passes(tmp_path, sky130):
+    _, run, rebuilt = loop(tmp_path, sky130, settle_after=99)
+    with pytest.raises(centring.CentringError, match="after 3 passes"):
+        run()
+    assert len(rebuilt) == 3
+
+
+def test_a_peak_that_moves_just_past_its_bound_counts_as_moved():
+    before = {"rezin_ohm": 50.0, "peak_hz": 1.575e9}
+    assert centring.moved(before, {"rezin_ohm": 50.99, "peak_hz": 1.575e9 * 1.0031})
+    assert not centring.moved(before, {"rezin_ohm": 50.99, "peak_hz": 1.575e9 * 1.0029})
+    assert centring.moved(before, {"rezin_ohm": 48.99, "peak_hz": 1.575e9})
+
+
+def test_mirror_fingers_against_a_hand_calculation():
+    samples = [4.0, 4.5, 5.0]
+    chosen = centring.mirror_fingers(4.9, 56, samples)
+    sigma = 0.5 / 4.5
+    target = 6.0 / (1 + 2 * sigma)
+    assert chosen["target_ma"] == pytest.approx(target)
+    assert chosen["fingers"] == int((target - 0.1) / (4.8 / 56) // 4 * 4)
+    assert chosen["worst_ma"] <= target
+
+
+def test_mirror_fingers_just_past_the_limit_steps_down():
+    # 60 fingers would land exactly on 6 mA, and any mismatch spread puts the target just under it
+    gain = 5.9 / 60
+    chosen = centring.mirror_fingers(0.1 + gain * 56, 56, [1.0, 1.0, 1.0 + 1e-6])
+    assert chosen["fingers"] == 56
+    wide = centring.mirror_fingers(0.1 + gain * 56, 56, [1.0, 1.0, 1.0])
+    assert wide["target_ma"] == 6.0 and wide["fingers"] in (56, 60)
+
+
+def test_signoff_currents_take_the_worst_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    for rows in (["idd_ma,tt_27,4.6,mA,layout", "idd_ma,ff_100,4.9,mA,layout"],
+                 ["idd_ma,ff_100,4.9,mA,layout", "idd_ma,tt_27,4.6,mA,layout"]):
+        path.write_text("row,where,value,unit,netlist\n" + "\n".join(rows + ["idd_mc,tt_27 sample 1,4.5,mA,layout"]) + "\n")
+        assert centring.signoff_currents(path) == (4.9, [4.5])
+
+
+def test_signoff_currents_refuse_a_missing_or_garbled_table(tmp_path):
+    with pytest.raises(centring.CentringError, match="no sign-off values"):
+        centring.signoff_currents(tmp_path / "none.csv")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nidd_ma,tt_27,four,mA,layout\n")
+    with pytest.raises(centring.CentringError, match="unreadable"):
+        centring.signoff_currents(path)
+
+
+@pytest.mark.parametrize("top", [1.5731e9, 1.5769e9])
+def test_peak_of_a_parabola_lands_between_the_sweep_points(top):
+    import numpy
+    frequency = numpy.linspace(1.35e9, 1.80e9, 46)
+    gain = 15.0 - ((frequency - top) / 1e8) ** 2
+    assert centring.peak_of(frequency, gain) == pytest.approx(top, rel=1e-6)
+
+
+def test_peak_of_at_the_edge_of_the_sweep_is_the_edge():
+    import numpy
+    frequency = numpy.linspace(1.35e9, 1.80e9, 46)
+    assert centring.peak_of(frequency, -frequency / 1e9) == 1.35e9
