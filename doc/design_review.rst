@@ -207,14 +207,16 @@ pending entry that holds it.
        with N = 60 it gives 16.3 dB at ff_100 (13.4 dB as built at e593077, not centred for
        itself).
      - The budget table in doc/sky130_centring.md, and S21 in ``signoff run`` on the extraction,
-       which is still missed at five corners (gps_lna_sky130:spec:s21_db).
+       which is still missed at the four 100 C corners, by up to 0.59 dB
+       (gps_lna_sky130:spec:s21_db).
    * - R14
      - Mending the mirror breaks the supply row: with the source resistance gone the current
        rises towards N times IBIAS, and the high mismatch sample passes 6 mA.
      - serious
      - N is derived from the extracted mirror gain with two sigma of mismatch under 6 mA
-       (``python -m frontmatch.centring --mirror``): 0.0856 mA a finger and 5.7 % sigma give 60
-       fingers and 5.24 mA at the worst corner.
+       (``python -m frontmatch.centring --mirror``): 0.0856 mA a finger and 5.7 % sigma gave 60
+       fingers and 5.24 mA predicted at the worst corner. Sign-off at 29f58a1 read 5.42 mA, and
+       the same rule on that run (4.1 % sigma) keeps 60 fingers.
      - idd_ma and idd_mc in ``signoff run``, and tests/test_centring.py (the finger count against
        a hand calculation, and a case just past the limit).
    * - R17

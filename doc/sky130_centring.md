@@ -4,7 +4,8 @@ After the RF layout pass (doc/sky130_first_block.md) the block met every row on 
 extraction except S21, which sat between 9.6 and 11.4 dB against 12 dB. This note covers the
 three steps taken on it: the gain budget on the schematic, the finger count of the mirror, and
 the centring of the passives on the extraction with the layout rebuilt after each trim. S21 is
-still missed at five corners after them, by up to 0.6 dB, and the row stays in signoff/pending.
+still missed at the four 100 C corners after them, by up to 0.59 dB, and the row stays in
+signoff/pending.
 
 ## The centring tool
 
@@ -46,7 +47,8 @@ schematic with N = 60, it reaches 16.3 dB at the worst corner.
 
 The first column is the schematic of e593077 simulated with the centring tool's decks at its own
 values. The second is `python -m frontmatch.centring --kit sky130 --once --netlist ...` on the
-schematic of the design with N = 60 and the first extraction trim (24 batches), which does not
+schematic of the design with N = 60 and the values of a first search on the extraction of
+e593077 (24 batches), which does not
 write the design file. Its values were Lg 419 um, Ls 101 um, Ld 368 um across, C1 27.9 um,
 C3 12.8 um, Cex 2.2 um, Ct 4.6 um and Co 27.8 um square.
 
@@ -71,7 +73,7 @@ the DC wiring only, so it does not change with the centring passes.
 |---|---|---|---|---|---|
 | first | 1 | 12 batches from the N = 56 values | Re(Zin) 30.9 ohm | not rebuilt (see below) | 11.37 dB (ff_100) |
 | second | 1 | 10 batches | 31.04 ohm, peak 1.370 GHz | 30.93 ohm, 1.370 GHz | 11.43 dB (ff_100) |
-| third | 1 | 8 batches | PASS3_PRED | PASS3_AFTER | PASS3_S21 |
+| third | 1 | 8 batches | 31.11 ohm, peak 1.3762 GHz | 30.92 ohm, 1.3726 GHz (0.19 ohm, 0.26 %) | 11.36 dB (ff_100) |
 
 The first run wrote its trim and then stopped in the rebuild, because the MIM reader in
 frontmatch/layout/devices.py took a plate narrower than 2 um (Cex at 2.2 um) for a bottom-plate
@@ -79,7 +81,60 @@ strip. The reader now tells plates from strips at 1 um, and the second run start
 values the first had written. The second run's peak figures were read on the 10 MHz grid of the
 sweep, too coarse for the 0.3 % bound, so the third run was made after the parabolic peak went in.
 
-PASS3_TABLE
+The third run stopped after its first pass, since the rebuild moved Re(Zin) by 0.19 ohm and the
+peak by 0.26 %. Its extraction at the centred values, as printed by the run:
+
+| Corner | S21 (dB) | S11 (dB) | NF (dB) | Re(Zin) at f0 (ohm) | S21 peak (GHz) |
+|---|---|---|---|---|---|
+| tt_27 | 12.94 | -12.16 | 2.45 | 30.9 | 1.3726 |
+| ss_0 | 13.20 | -12.21 | 2.43 | 31.4 | 1.3500 |
+| ss_100 | 11.68 | -14.36 | 2.99 | 34.7 | 1.3609 |
+| ff_0 | 13.12 | -10.94 | 2.19 | 28.4 | 1.3988 |
+| ff_100 | 11.36 | -11.61 | 2.78 | 29.7 | 1.4092 |
+| sf_0 | 13.35 | -11.82 | 2.31 | 30.4 | 1.3696 |
+| sf_100 | 11.96 | -13.42 | 2.80 | 33.0 | 1.3831 |
+| fs_0 | 13.31 | -11.73 | 2.31 | 30.2 | 1.3682 |
+| fs_100 | 11.84 | -13.30 | 2.82 | 32.8 | 1.3808 |
+
+The values it wrote are Lg 403 um, Ls 123.3 um, Ld 382.3 um across, C1 five units of 30 um,
+C3 10.8 um, Cex 2.0 um, Ct 3.2 um and Co 30 um square. Cex and Ct sit at the kit's smallest
+side and C1 and Co at its largest, so the search is held by the kit's bounds on four of its
+eight variables.
+
+## Sign-off on the centred extraction
+
+`signoff run signoff/gps_lna_sky130.toml` in `.ci/run` on a clean clone of commit 29f58a1
+(doc/results_sky130.md). The wiring of the Cex strap changed after the loop's last rebuild (a
+notch in the S strap that the DRC flagged), so these figures are from a layout rebuilt once more
+at the same values.
+
+| Figure | tt_27 | Worst corner | After the RF layout pass (e593077), worst | Limit |
+|---|---|---|---|---|
+| S21 | 12.94 dB | 11.41 dB (ff_100) | 9.61 dB | at least 12 dB |
+| S21 below 12 dB | | ss_100 11.69, fs_100 11.84, sf_100 11.96 dB | every corner | |
+| S11 | -12.2 dB | -11.0 dB (ff_0) | -11.0 dB | at most -10 dB |
+| NF | 2.55 dB | 3.60 dB (ss_100) | 3.92 dB | at most 4 dB |
+| K minimum | 4.10 | 3.61 (ss_0) | 4.49 | at least 1 |
+| largest delta | 0.947 | 0.951 (ss_100) | 0.958 | at most 1 |
+| supply current | 5.20 mA | 5.42 mA (ff_100) | 4.89 mA | at most 6 mA |
+| S22 | -6.8 dB | -6.6 dB (ss_100) | -8.2 dB | goal: at most -11 dB |
+
+Over the ten mismatch samples at tt_27, S21 is 12.7 to 13.1 dB, S11 -12.3 to -12.0 dB, NF 2.51
+to 2.61 dB and the supply current 4.73 to 5.59 mA. The current came out 0.18 mA above the
+5.24 mA that the mirror rule predicted. `--mirror` on this run (5.42 mA at the worst corner,
+4.1 % sigma over these ten samples) keeps 60 fingers with a target of 5.54 mA. Ten samples give
+a rough sigma, 5.7 % in the first run and 4.1 % in this one, so the two sigma margin is
+0.12 mA on the second estimate and would be short by 0.06 mA on the first.
+
+## What is left of S21
+
+At ff_100 the block is 0.59 dB short. The schematic centred for itself gives 16.3 dB there, so
+the layout costs about 5 dB at the worst corner. The loss table of the RF layout pass books about
+1.2 dB of it to the extracted substrate sheet under the NMOS rows, which doc/sky130_first_block.md
+says we do not trust, and about 1.7 dB to wiring capacitance. The ways on that we see, none of
+them tried yet: less capacitance at OUT (the OUT strap crosses Ccas on metal5), so that Ld can
+come down to f0 with a higher tank resistance; a bias that rises with temperature, since all four
+misses are at 100 C; and a measured substrate model in place of Magic's sheet.
 
 The S21 peak of the wide sweep sits near 1.37 to 1.41 GHz, 11 to 13 % below f0, and Re(Zin) at
 f0 is 28 to 35 ohm. The search trades the peak for gain in the band: a smaller Ld would bring

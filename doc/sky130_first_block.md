@@ -8,6 +8,8 @@ block meets S11, NF, stability and supply current at all nine corners and over m
 area goal. It still misses S21 at every corner (9.6 to 11.4 dB against 12 dB), which the gain
 budget and the centring on the RC extraction take up next. The twotone and p1db benches are not
 built yet, so IIP3 and P1dB have not been measured. Every miss is a row of signoff/pending.
+The figures here are those of the RF layout pass (commit e593077). The gain budget, the mirror's
+finger count and the centring on the extraction that followed are in doc/sky130_centring.md.
 
 ## Circuit
 
@@ -173,9 +175,9 @@ network up to its contact, but the distributed resistance along the finger is no
 
 ## Results after extraction
 
-The figures are in doc/results_sky130.md, written by `python -m frontmatch.report` from the run
+The figures were written by `python -m frontmatch.report` from the run
 `signoff run signoff/gps_lna_sky130.toml` (signoff 1.6c) in `.ci/run` on a clean clone of
-commit e593077. The first layout's figures are from the same report at commit 1109a99.
+commit e593077. doc/results_sky130.md now holds the later run of doc/sky130_centring.md. The first layout's figures are from the same report at commit 1109a99.
 
 | Figure | tt_27 | Worst corner | First layout, worst | Limit |
 |---|---|---|---|---|
