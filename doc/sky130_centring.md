@@ -131,8 +131,11 @@ a rough sigma, 5.7 % in the first run and 4.1 % in this one, so the two sigma ma
 At ff_100 the block is 0.59 dB short. The schematic centred for itself gives 16.3 dB there, so
 the layout costs about 5 dB at the worst corner. The loss table of the RF layout pass books about
 1.2 dB of it to the extracted substrate sheet under the NMOS rows, which doc/sky130_first_block.md
-says we do not trust, and about 1.7 dB to wiring capacitance. The ways on that we see, none of
-them tried yet: less capacitance at OUT (the OUT strap crosses Ccas on metal5), so that Ld can
+says we do not trust, and about 1.7 dB to wiring capacitance. One more run gave the search room past the
+kit's side bounds, with C1 as six units and Co as two: after its first pass and rebuild the
+least S21 was 11.27 dB at ff_100 (the extra units add wiring), the rebuild moved the peak by
+0.44 %, and the run was stopped in its second pass and the design file put back. The ways on
+that we see, none of them tried yet: less capacitance at OUT (the OUT strap crosses Ccas on metal5), so that Ld can
 come down to f0 with a higher tank resistance; a bias that rises with temperature, since all four
 misses are at 100 C; and a measured substrate model in place of Magic's sheet.
 
