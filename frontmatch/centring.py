@@ -21,7 +21,7 @@ from . import design as design_file
 from . import kit as kit_file
 from . import losses, netlist, ngspice
 from .layout.floorplan import CAP_NETS
-from .paths import ROOT, build_dir
+from .paths import build_dir
 
 VARIABLES = (
     ("spiral", "Lg", "outer_um"), ("spiral", "Ls", "outer_um"), ("spiral", "Ld", "outer_um"),

@@ -6,6 +6,7 @@ import pytest
 
 from frontmatch.layout import extraction, sky130
 from frontmatch.layout.geometry import Box, CellPlan
+from frontmatch.layout.spiral import Spiral
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -64,8 +65,9 @@ def test_script_renames_a_repeated_label_after_ext2sim():
 
 
 def fake_layout(plan: CellPlan) -> SimpleNamespace:
-    spiral = SimpleNamespace(terminals={"p1": (-80.5, -42.1), "p2": (-56.5, -42.1)})
-    return SimpleNamespace(top=plan, spirals={"Ls": spiral}, spiral_origins={"Ls": (0.0, 0.0)})
+    spiral = Spiral("Ls", "gps_lna_ls", 2, 10.0, 2.0, 171.0)
+    # origin put so that the terminals land at (-80.5, -42.1) and (-56.5, -42.1)
+    return SimpleNamespace(top=plan, spirals={"Ls": spiral}, spiral_origins={"Ls": (0.0, -42.1 - spiral.pad_y)})
 
 
 def test_spiral_sits_on_the_place_of_its_pad():

@@ -46,7 +46,6 @@ class Layout:
     spiral_origins: dict[str, tuple[float, float]]
     guard_ring: Box
     well_ring: Box
-    boundary: Box
 
 
 def build(design: dict, cells: dict, view: str) -> Layout:
@@ -286,8 +285,7 @@ def build(design: dict, cells: dict, view: str) -> Layout:
         else:
             top.label(net, "m5", pad)
 
-    boundary = bounds(top, spiral_cells, origins, spirals)
-    layout = Layout(top, spirals, spiral_cells, origins, guard, core.well_ring, boundary)
+    layout = Layout(top, spirals, spiral_cells, origins, guard, core.well_ring)
     problems = shorts(top)
     if problems:
         raise ValueError("planned shapes of different nets are too close:\n" + "\n".join(problems[:20]))
@@ -346,16 +344,6 @@ def join_rings(top: CellPlan, rings: dict[str, Box], guard: Box, ls_ring: Box, v
             top.add("m1", Box(a.x2 - half, y - 1.0, b.x1 + half, y + 1.0), "VSS")
     for x in (max(ls_ring.x1 + 4.0, guard.x1 + 1.5), min(ls_ring.x2 - 4.0, guard.x2 - 1.5)):
         top.add("m1", Box(x - 1.0, ls_ring.y2 - half, x + 1.0, guard.y1 + half), "VSS")
-
-
-def bounds(top: CellPlan, spiral_cells: dict, origins: dict, spirals: dict) -> Box:
-    boxes = [box for _, box in top.paint]
-    for name, spiral in spirals.items():
-        boxes.append(Box.around(*origins[name], 2 * spiral.ring_half + 1.0))
-    box = boxes[0]
-    for other in boxes[1:]:
-        box = box.union(other)
-    return box
 
 
 def use_of(net: str) -> str:

@@ -57,10 +57,9 @@ def spiral_nodes(layout: "assembly.Layout", nodes: set[str]) -> dict[str, tuple[
     found = {}
     for name, spiral in layout.spirals.items():
         ox, oy = layout.spiral_origins[name]
-        placed = getattr(spiral, "placed", lambda x, y: (x, y))
         ends = []
         for terminal, net in zip(("p1", "p2"), STANDIN_PORTS[name]):
-            dx, dy = placed(*spiral.terminals[terminal])
+            dx, dy = spiral.placed(*spiral.terminals[terminal])
             x, y = ox + dx, oy + dy
             covering = [(abs(label.box.center[0] - x) + abs(label.box.center[1] - y), i)
                         for i, label in enumerate(layout.top.labels) if label.text == net
