@@ -30,7 +30,7 @@ VARIABLES = (
 )
 CORNERS = ("tt_27", "ss_0", "ss_100", "ff_0", "ff_100", "sf_0", "sf_100", "fs_0", "fs_100")
 BAND_HZ = (1573.976e6, 1575.0e6, 1576.024e6)
-WIDE_HZ = (1.35e9, 1.80e9, 46)
+WIDE_HZ = (1.0e9, 2.2e9, 121)
 S11_TARGET_DB = -11.0
 NF_TARGET_DB = 3.85
 PENALTY = 10.0
@@ -290,6 +290,10 @@ def tt_figures(result: dict[str, Figures]) -> dict[str, float]:
 
 
 def moved(before: dict[str, float], after: dict[str, float]) -> bool:
+    for figures in (before, after):
+        if not WIDE_HZ[0] < figures["peak_hz"] < WIDE_HZ[1]:
+            raise CentringError(f"the S21 peak lies at the edge of the sweep ({figures['peak_hz'] / 1e9:.4f} GHz), "
+                                f"so the stop rule on its move cannot be judged")
     return (abs(after["rezin_ohm"] - before["rezin_ohm"]) >= REZIN_MOVE_OHM
             or abs(after["peak_hz"] - before["peak_hz"]) >= PEAK_MOVE * before["peak_hz"])
 
@@ -418,6 +422,8 @@ def main(argv=None) -> int:
     parser.add_argument("--models", type=Path, help="spiral models (default: the build's)")
     parser.add_argument("--once", action="store_true",
                         help="search once on the netlist and print the result, without writing or rebuilding")
+    parser.add_argument("--measure", action="store_true",
+                        help="only simulate the design's own values on the netlist at every corner, and print them")
     parser.add_argument("--iterations", type=int, default=14, help="search batches a pass (default 14)")
     parser.add_argument("--passes", type=int, default=MAX_PASSES, help="passes before the loop fails (default 3)")
     parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores given to us)")
@@ -439,7 +445,11 @@ def main(argv=None) -> int:
         folder = arguments.work or build_dir(kit["name"]) / "centring"
         runner = Runner(kit, folder, arguments.netlist, arguments.models, arguments.iterations, arguments.jobs)
         start = time.perf_counter()
-        if arguments.once:
+        if arguments.measure:
+            result = runner.batch(design, [current_values(design)])[0]
+            print(table(result))
+            print(f"least S21 {score(result):.2f} dB with the targets charged")
+        elif arguments.once:
             values, predicted, best = runner.trim(design)
             print("centred values: " + ", ".join(f"{k} {v:.2f}" for k, v in values.items()))
         else:

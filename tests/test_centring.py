@@ -153,6 +153,15 @@ def test_a_peak_that_moves_just_past_its_bound_counts_as_moved():
     assert centring.moved(before, {"rezin_ohm": 48.99, "peak_hz": 1.575e9})
 
 
+@pytest.mark.parametrize("edge", [0, 1])
+def test_a_peak_at_the_edge_of_the_sweep_cannot_stop_the_loop(edge):
+    inside = {"rezin_ohm": 50.0, "peak_hz": 1.575e9}
+    at_edge = {"rezin_ohm": 50.0, "peak_hz": centring.WIDE_HZ[edge]}
+    for before, after in ((inside, at_edge), (at_edge, inside)):
+        with pytest.raises(centring.CentringError, match="edge of the sweep"):
+            centring.moved(before, after)
+
+
 def test_mirror_fingers_against_a_hand_calculation():
     samples = [4.0, 4.5, 5.0]
     chosen = centring.mirror_fingers(4.9, 56, samples)
@@ -201,3 +210,10 @@ def test_peak_of_at_the_edge_of_the_sweep_is_the_edge():
     import numpy
     frequency = numpy.linspace(1.35e9, 1.80e9, 46)
     assert centring.peak_of(frequency, -frequency / 1e9) == 1.35e9
+
+
+def test_measure_fails_on_a_missing_netlist(tmp_path, capsys):
+    code = centring.main(["--kit", "sky130", "--measure", "--netlist", str(tmp_path / "none.spice"),
+                          "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert "none.spice" in capsys.readouterr().err

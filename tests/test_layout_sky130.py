@@ -66,7 +66,9 @@ def test_script_places_every_schematic_device(design, kit, cells):
     expected = schematic_devices(design, kit)
     for name in expected:
         halves = {f"{name}a", f"{name}b"}
-        assert name in placed or halves <= placed, f"{name} is not placed"
+        parts = {f"{name}_{i}" for i in range(len(floorplan.segments(design["mos"][name]["fingers"])))} \
+            if name == "M3" else set()
+        assert name in placed or halves <= placed or (parts and parts <= placed), f"{name} is not placed"
     for spiral in ("lg", "ls", "ld"):
         assert f"cellname create {design['cell']}_{spiral}" in script
     for port in ("RFIN", "RFOUT", "IBIAS", "VDD", "VSS"):
@@ -85,7 +87,9 @@ def test_rows_are_common_centroid_with_dummies(design, kit, cells):
     rows = floorplan.core(geometry_["mos"], geometry.CellPlan("probe"),
                           {name: design["mos"][name]["fingers"] for name in ("M1", "M2", "M3")}).rows
     assert len(rows["M1a"].fingers()) == design["mos"]["M1"]["fingers"] // 2 + 2
-    assert len(rows["M3"].fingers()) == design["mos"]["M3"]["fingers"] + 2
+    parts = [rows[name] for name in sorted(rows) if name.startswith("M3_")]
+    assert sum(len(part.fingers()) for part in parts) == design["mos"]["M3"]["fingers"] + 2
+    assert all(a.bbox.x2 < b.bbox.x1 for a, b in zip(parts, parts[1:]))
     assert len(rows["MB1"].fingers()) == 3
     assert not geometry.shorts(layout.top)
 
@@ -95,12 +99,15 @@ def test_dummy_gates_are_tied_to_their_diffusion(design, kit, cells):
     plan = geometry.CellPlan("probe")
     rows = floorplan.core(geometry_["mos"], plan,
                           {name: design["mos"][name]["fingers"] for name in ("M1", "M2", "M3")}).rows
-    ends = {"M1a": "S", "M1b": "S", "M2a": "A", "M2b": "A", "M3": "VDD", "MB1": None, "MB2": None}
+    ends = {"M1a": "S", "M1b": "S", "M2a": "A", "M2b": "A", "MB1": None, "MB2": None}
     replica_ties = {"MB1": ("VSS", "NB"), "MB2": ("VB", "NB")}
-    for name, net in ends.items():
+    last_part = max((name for name in rows if name.startswith("M3_")), key=lambda name: int(name[3:]))
+    row_ends = [(name, (0, len(rows[name].fingers()) - 1), (net, net) if net else replica_ties[name])
+                for name, net in ends.items()]
+    row_ends += [("M3_0", (0,), ("VDD",)), (last_part, (len(rows[last_part].fingers()) - 1,), ("VDD",))]
+    for name, indices, nets in row_ends:
         fingers = rows[name].fingers()
-        nets = (net, net) if net else replica_ties[name]
-        for index, tied in zip((0, len(fingers) - 1), nets):
+        for index, tied in zip(indices, nets):
             _, pad = fingers[index]
             covering = [box for layer, box in plan.nets[tied] if layer == "m1"
                         and box.x1 <= pad.x1 and pad.x2 <= box.x2 and box.y1 <= pad.y1 and pad.y2 <= box.y2]
@@ -232,3 +239,73 @@ def test_resistance_network_refuses_a_broken_extraction(broken, message):
 def test_resistance_network_refuses_an_empty_capacitance_extraction():
     with pytest.raises(RuntimeError, match="no capacitor"):
         extraction.resistance_with_capacitance(RESISTANCE, ".subckt gps_lna RFIN VSS G\n.ends\n", "gps_lna_flat")
+
+
+def test_pmos_row_segments():
+    assert floorplan.segments(92) == [24, 24, 22, 24]
+    assert floorplan.segments(22) == [24], "22 fingers and two dummies fill one segment"
+    assert floorplan.segments(24) == [14, 12], "one pair past a segment makes two"
+    for fingers in (2, 22, 24, 60, 92, 130):
+        counts = floorplan.segments(fingers)
+        assert sum(counts) == fingers + 2
+        assert all(count % 2 == 0 and count <= floorplan.SEGMENT_FINGERS for count in counts)
+    for fingers in (0, 91):
+        with pytest.raises(ValueError, match="even number of fingers"):
+            floorplan.segments(fingers)
+
+
+def test_pmos_cuts_hold_ntaps_on_the_supply(design, kit, cells):
+    names, geometry_ = cells
+    plan = geometry.CellPlan("probe")
+    rows = floorplan.core(geometry_["mos"], plan,
+                          {name: design["mos"][name]["fingers"] for name in ("M1", "M2", "M3")}).rows
+    parts = [rows[name] for name in sorted((n for n in rows if n.startswith("M3_")), key=lambda n: int(n[3:]))]
+    assert len(parts) == len(floorplan.segments(design["mos"]["M3"]["fingers"])) > 1
+    for left, right in zip(parts, parts[1:]):
+        inside = lambda box: left.bbox.x2 <= box.x1 and box.x2 <= right.bbox.x1
+        assert any(layer == "nsd" and inside(box) for layer, box in plan.nets["VDD"]), "no n-tap in a cut"
+        assert any(layer == "via1" and inside(box) for layer, box in plan.nets["VDD"]), "the n-tap is not on VDD"
+        # the fingers beside a cut are real, so their gate contacts sit on a G3 bar
+        for part, index in ((left, -1), (right, 0)):
+            _, pad = part.fingers()[index]
+            assert any(layer == "m1" and box.x1 <= pad.x1 and pad.x2 <= box.x2 and box.y1 <= pad.y1
+                       and pad.y2 <= box.y2 for layer, box in plan.nets["G3"]), "a finger beside a cut is off G3"
+
+
+def test_rfout_joins_the_output_capacitor_in_metal3(design, kit, cells):
+    names, geometry_ = cells
+    layout = assembly.build(design, geometry_, "drawn")
+    tracks = {net: [box for layer, box in boxes if layer == "m3"] for net, boxes in layout.top.nets.items()}
+    co = geometry_["cap"]["Co"]
+    is_track = lambda box: abs(box.height - assembly.WIDE_TRACK) < 1e-6 or abs(box.height - assembly.SIGNAL_TRACK) < 1e-6
+    drops = [box for box in tracks["RFOUT"] if box.width >= co.bottoms[0].width - 0.01 and not is_track(box)]
+    assert drops, "no metal3 drop across the width of Co's bottom plate"
+    (rfout_track,) = [box for box in tracks["RFOUT"] if is_track(box) and box.width >= 25.0]
+    other_tracks = [box for net, boxes in tracks.items() if net != "RFOUT" for box in boxes
+                    if is_track(box) and box.width >= 25.0]
+    assert other_tracks and max(box.y2 for box in other_tracks) < rfout_track.y1, "RFOUT is not the last track"
+    assert all(drop.y1 <= rfout_track.y2 for drop in drops), "the drop does not reach the RFOUT track"
+
+
+def test_mim_reader_refuses_a_cell_without_bottom_plate(tmp_path):
+    from frontmatch.layout import devices
+    path = tmp_path / "mim.mag"
+    path.write_text("magic\ntech sky130A\nmagscale 1 2\n<< metal4 >>\nrect 0 0 1000 1000\nrect 1100 0 1180 1000\n"
+                    "<< end >>\n")
+    with pytest.raises(ValueError, match="no metal3 bottom plate"):
+        devices.cap(path)
+
+
+def test_tank_return_runs_in_metal4_to_the_ls_ground_terminal(design, kit, cells):
+    names, geometry_ = cells
+    layout = assembly.build(design, geometry_, "drawn")
+    guard = layout.guard_ring
+    ls = layout.spirals["Ls"]
+    ox, oy = layout.spiral_origins["Ls"]
+    vx = ox + ls.placed(*ls.terminals["p2"])[0]
+    vss_m4 = [box for layer, box in layout.top.nets["VSS"] if layer == "m4"]
+    down = [box for box in vss_m4 if box.x1 > guard.x2 and box.y1 < guard.y1 and box.y2 > guard.y1 + 10.0]
+    across = [box for box in vss_m4 if box.y2 < guard.y1 and box.x1 <= vx and box.x2 > guard.x2]
+    assert down, "no metal4 strap down the right of the guard ring"
+    assert across, "no metal4 strap under the guard ring to the Ls ground terminal"
+    assert not geometry.shorts(layout.top)

@@ -130,3 +130,12 @@ def test_sp_noise_figure_is_referred_to_290_kelvin(stub_kit, tmp_path, celsius):
     figure = ngspice.figures(ngspice.run(deck, tmp_path))["nf_sp_db"]
     kelvin = celsius + 273.15
     assert figure == pytest.approx(10 * math.log10(1 + kelvin / 290), abs=0.005)
+
+
+@pytest.mark.parametrize("feed", [None, "1n,1,100p"])
+@pytest.mark.parametrize("bench", ["sp", "noise", "stability"])
+def test_every_bench_starts_its_operating_point_from_ibias(stub_kit, bench, feed):
+    corner = dict(corner_at(27), ibias_feed=losses.feed_values(feed)) if feed else corner_at(27)
+    deck = netlist.bench(bench, stub_kit, DESIGN, own=True, corner=corner,
+                         netlist=CASES / "losses_series50.spice", models=MODELS)
+    assert [line for line in deck.splitlines() if line.startswith(".nodeset")] == [".nodeset v(IBIAS)={0.6*vdd}"]

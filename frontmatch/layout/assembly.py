@@ -11,7 +11,10 @@ BAR_WIDTH = 3.0
 TRACK_SPACING = 1.5
 SIGNAL_TRACK = 2.0
 WIDE_TRACK = 4.0
-WIDE_NETS = {"VDD", "VSS", "OUT", "CG"}
+WIDE_NETS = {"VDD", "VSS", "OUT", "CG", "RFOUT"}
+# The output port's track is the last one, next to the passives row, so that Co's bottom plate
+# joins it in metal3 across its width, with no other track in between.
+LAST_TRACK = "RFOUT"
 ROUTE_CLEARANCE = 3.0
 STUB_UM = 20.0
 TOP_LEFT = ["Rb", "Cvb", "Rc"]
@@ -36,6 +39,7 @@ class PlacedCap:
     bbox: Box
     plates: list[Box]
     strips: list[Box]
+    bottoms: list[Box]
 
 
 @dataclass
@@ -209,6 +213,12 @@ def build(design: dict, cells: dict, view: str) -> Layout:
     top.add("via4", Box(t_bar.x1 + 0.3, t_bar.y1 + 0.3, t_bar.x2 - 0.3, t_bar.y2 - 0.3), "T")
     cb_vss = strips_bar(top, placed["Cb"], "below", "VSS")
     top.add("m4", Box(vss_bar.x2 - 1.0, vss_bar.y1, cb_vss.x1 + 1.0, vss_bar.y2), "VSS")
+    # The tank's return: from the bars of Cb and Ccas down the right of the guard ring and under it
+    # to the Ls ground terminal in metal4, instead of round the ring's metal1.
+    ret_x1 = guard.x2 + 1.0
+    ret_y1 = guard.y1 - 2.0 - BAR_WIDTH
+    top.add("m4", Box(ret_x1, ret_y1, ret_x1 + BAR_WIDTH, vss_bar.y2), "VSS")
+    top.add("m4", Box(vx - vw / 2, ret_y1, ret_x1 + BAR_WIDTH, ret_y1 + BAR_WIDTH), "VSS")
 
     # OUT: up from the output bus on metal5 and across to Ld's terminal, above Ccas and Cb
     out = exits["OUT"]
@@ -242,7 +252,7 @@ def build(design: dict, cells: dict, view: str) -> Layout:
     # Only OUT is on metal5 up here, so its strap may cross the channel.
     lowest = max(placed["C1"].bbox.y2, cg_bar.y2, guard.y2, t_bar.y2) + 6.0
     nets = sorted({p.net for p in pins} | {"IBIAS", "RFOUT"}
-                  | {n for name in TOP_LEFT + TOP_RIGHT for n in parts_nets(name)})
+                  | {n for name in TOP_LEFT + TOP_RIGHT for n in parts_nets(name)}, key=lambda n: (n == LAST_TRACK, n))
     track_y = {}
     y = lowest
     for net in nets:
@@ -309,7 +319,8 @@ def place_cap(top: CellPlan, name: str, cap: devices.Cap, x1: float, y1: float, 
         return box.moved(cx, cy)
 
     return PlacedCap(name, moved(cap.bbox), sorted(map(moved, cap.plates), key=lambda b: b.x1),
-                     sorted(map(moved, cap.strips), key=lambda b: b.x1))
+                     sorted(map(moved, cap.strips), key=lambda b: b.x1),
+                     sorted(map(moved, cap.bottoms), key=lambda b: b.x1))
 
 
 def plates_bar(top: CellPlan, cap: PlacedCap, side: str, net: str) -> Box:
@@ -361,6 +372,10 @@ def drop(plan: CellPlan, pin: Pin, track: Box) -> None:
         plan.add("via4", via, pin.net)
         plan.add("via3", via, pin.net)
         return
+    if pin.layer == "m3":
+        # only a pin just above the last track may join it in its own metal
+        plan.add("m3", Box(pin.x - pin.width / 2, track.y1, pin.x + pin.width / 2, max(pin.y, track.y2)), pin.net)
+        return
     width = max(pin.width, 0.8)
     plan.add("m4", Box(pin.x - width / 2, min(pin.y, track.y1), pin.x + width / 2, max(pin.y, track.y2)), pin.net)
     plan.add("via3", Box(pin.x - width / 2 + 0.1, track.y1 + 0.15, pin.x + width / 2 - 0.1, track.y2 - 0.15), pin.net)
@@ -380,9 +395,12 @@ def place_passives(cells: dict, top: CellPlan, y: float, x: float,
                 placed = place_cap(top, name, cap, x1, y)
                 top_net, bottom_net = CAP_NETS[name]
                 for plate in placed.plates:
-                    pins.append(Pin(top_net, plate.center[0], plate.y1, 0.8, "m4"))
+                    pins.append(Pin(top_net, plate.center[0], plate.y1, max(0.8, plate.width - 1.0), "m4"))
                 for strip in placed.strips:
                     pins.append(Pin(bottom_net, strip.center[0], strip.y1, strip.width, "m4"))
+                if bottom_net == LAST_TRACK:
+                    for bottom in placed.bottoms:
+                        pins.append(Pin(bottom_net, bottom.center[0], bottom.y1, bottom.width, "m3"))
                 cursor = placed.bbox.x2 if direction > 0 else placed.bbox.x1
             else:
                 res = cells["res"][name]

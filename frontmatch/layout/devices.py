@@ -32,6 +32,7 @@ class Cap:
     bbox: Box
     plates: list[Box]
     strips: list[Box]
+    bottoms: list[Box]
 
 
 @dataclass
@@ -67,7 +68,10 @@ def cap(path: Path) -> Cap:
     for plate, strip in zip(plates, strips):
         if not plate.x2 < strip.x1:
             raise ValueError(f"{path.name}: a bottom-plate strip is not right of its plate")
-    return Cap(cell=path.stem, bbox=Box(*cell.bbox), plates=plates, strips=strips)
+    bottoms = sorted((Box(*rect) for rect in cell.shapes("metal3")), key=lambda box: box.x1)
+    if not bottoms:
+        raise ValueError(f"{path.name}: no metal3 bottom plate")
+    return Cap(cell=path.stem, bbox=Box(*cell.bbox), plates=plates, strips=strips, bottoms=bottoms)
 
 
 def resistor(path: Path) -> Resistor:

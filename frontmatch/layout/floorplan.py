@@ -12,6 +12,11 @@ ROW_GAP = 2.0
 RING_MARGIN = 2.0
 WELL_MARGIN = 2.5
 TAP_WIDTH = 0.5
+# The PMOS row is cut into segments of at most this many fingers, with an n-tap column
+# between segments. Magic's extraction ties the well under a row to the ring only at a few
+# points, and the taps bring every finger's body within about a dozen fingers of one.
+SEGMENT_FINGERS = 24
+SEGMENT_GAP = 1.4
 PORTS = ["RFIN", "RFOUT", "IBIAS", "VDD", "VSS"]
 STANDIN_PORTS = {"Lg": ("RFIN", "G"), "Ls": ("S", "VSS"), "Ld": ("OUT", "T")}
 
@@ -100,6 +105,26 @@ def place_row(plan: CellPlan, subs: list[tuple[str, devices.Mos, float, bool]], 
         item.x += shift
         plan.instances.append(item.instance)
     return placed
+
+
+def segments(fingers: int, most: int = SEGMENT_FINGERS) -> list[int]:
+    """Finger counts of the PMOS row's segments, left to right, the two end dummies included.
+    Each count is even, so that each cut falls on a drain column and the gate contacts keep
+    alternating across the cuts."""
+    total = fingers + 2
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"M3: the row needs an even number of fingers, got {fingers}")
+    count = -(-total // most)
+    base = total // count // 2 * 2
+    counts = [base] * count
+    rest = total - base * count
+    ends = [i for pair in zip(range(count), reversed(range(count))) for i in pair]
+    for index in ends:
+        if rest == 0:
+            break
+        counts[index] += 2
+        rest -= 2
+    return counts
 
 
 def row_nets(fingers: int, end: str, other: str) -> list[str]:
@@ -215,7 +240,10 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
     exits = floor.exits
     m1a, m1b, mb1 = cells["M1a"], cells["M1b"], cells["MB1"]
     m2a, m2b, mb2 = cells["M2a"], cells["M2b"], cells["MB2"]
-    m3 = cells["M3"]
+    m3_parts = sorted((name for name in cells if name.startswith("M3_")), key=lambda name: int(name[3:]))
+    if not m3_parts:
+        raise ValueError("M3: no row segments among the cells")
+    m3 = cells[m3_parts[0]]
 
     # nmos rows: half, replica between its dummies, mirrored half
     bar_n = max(p.y1 for p in m1a.top_pads) - m1a.column_centre + BAR_HEIGHT
@@ -234,11 +262,13 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
     well_bottom = out_bus_y[1] + 1.2
     bar_p = max(p.y1 for p in m3.top_pads) - m3.column_centre + BAR_HEIGHT
     y3 = well_bottom + 1.5 + bar_p
-    row3 = place_row(plan, [("M3", m3, 0.0, False)], y3)
+    row3 = place_row(plan, [(name, cells[name], SEGMENT_GAP if i else 0.0, False)
+                            for i, name in enumerate(m3_parts)], y3)
     floor.rows.update(row3)
-    p = row3["M3"]
+    parts = [row3[name] for name in m3_parts]
+    first, last = parts[0], parts[-1]
     well_top = y3 + bar_p + 1.5
-    well_ring = Box(p.bbox.x1 - WELL_MARGIN, well_bottom, p.bbox.x2 + WELL_MARGIN, well_top)
+    well_ring = Box(first.bbox.x1 - WELL_MARGIN, well_bottom, last.bbox.x2 + WELL_MARGIN, well_top)
 
     nmos_left = row1["M1a"].bbox.x1 - 2.0
     nmos_right = row1["M1b"].bbox.x2 + 2.0
@@ -335,16 +365,44 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
         plan.add("m2", Box(strip.x1, strip.y1, strip.x2, bus.y2), "OUT")
     exits["OUT"] = bus
 
-    # pmos row
+    # pmos row: segments cut on drain columns, dummies at the two ends of the row only
     n3 = row_nets(int(fingers["M3"]) + 2, "VDD", "OUT")
-    strips3 = wire_columns(plan, p, n3, "OUT", "VDD")
-    tie_dummy(plan, p, 0, "VDD")
-    tie_dummy(plan, p, len(p.fingers()) - 1, "VDD")
-    if free_side(p, "top") != "left":
-        raise ValueError("M3: the top gate bar cannot reach the left end of the row")
-    left3 = p.bbox.x1 - 0.5 - CONNECTOR_WIDTH
-    right3 = p.bbox.x2 + 0.5 + CONNECTOR_WIDTH
-    bars3 = gate_bars(plan, p, dummies_of(p), "G3", {"top": left3, "bottom": right3})
+    offset = 0
+    strips3 = {"lower": [], "upper": []}
+    bars3 = {"top": [], "bottom": []}
+    left3 = first.bbox.x1 - 0.5 - CONNECTOR_WIDTH
+    right3 = last.bbox.x2 + 0.5 + CONNECTOR_WIDTH
+    if first.fingers()[0][0] != "bottom" or last.fingers()[-1][0] != "top":
+        raise ValueError("M3: the end dummies must be contacted at the bottom on the left and on top on the right")
+    for index, part in enumerate(parts):
+        count = len(part.fingers())
+        nets = n3[offset:offset + count + 1]
+        offset += count
+        for side, box in wire_columns(plan, part, nets, "OUT", "VDD").items():
+            strips3[side].append(box)
+        dummies = ({0} if part is first else set()) | ({count - 1} if part is last else set())
+        for finger in sorted(dummies):
+            tie_dummy(plan, part, finger, "VDD")
+        reach = ({"top": left3} if part is first else {}) | ({"bottom": right3} if part is last else {})
+        for side, bar in gate_bars(plan, part, dummies, "G3", reach).items():
+            bars3[side].append(bar)
+    if offset != len(n3) - 1:
+        raise ValueError(f"M3: segments hold {offset} fingers, the row {len(n3) - 1}")
+    for side in ("top", "bottom"):
+        for left_bar, right_bar in zip(bars3[side], bars3[side][1:]):
+            plan.add("m1", Box(left_bar.x2, left_bar.y1, right_bar.x1, left_bar.y2), "G3")
+        bars3[side] = Box(bars3[side][0].x1, bars3[side][0].y1, bars3[side][-1].x2, bars3[side][0].y2)
+    for side in ("lower", "upper"):
+        boxes = strips3[side]
+        strips3[side] = plan.add("m2", Box(boxes[0].x1, boxes[0].y1, boxes[-1].x2, boxes[0].y2),
+                                 "OUT" if side == "lower" else "VDD")
+    # n-tap columns in the cuts, each joined to the VDD strip over it
+    y_low, y_high = first.columns()[0].y1 + 0.2, first.columns()[0].y2 - 0.2
+    track = first.track("upper")
+    for left_part, right_part in zip(parts, parts[1:]):
+        x = (left_part.bbox.x2 + right_part.bbox.x1) / 2
+        tap_strip(plan, Box(x - TAP_WIDTH / 2, y_low, x + TAP_WIDTH / 2, y_high), "nsc", "nsd", "VDD")
+        plan.add("via1", Box(x - 0.13, track[0] + 0.05, x + 0.13, track[1] - 0.05), "VDD")
     lower = strips3["lower"]
     plan.add("m2", Box(max(bus.x1, lower.x1), bus.y1, min(bus.x2, lower.x2), lower.y2), "OUT")
 

@@ -52,9 +52,8 @@ def gencells(design: dict, kit: dict) -> list[tuple[str, str, dict]]:
         mos(f"{main}a", main, fingers // 2 + 2)
         mos(f"{main}b", main, fingers // 2 + 2)
         mos(replica, replica, 3)
-    if int(design["mos"]["M3"]["fingers"]) % 2:
-        raise ValueError("M3: the row needs an even number of fingers")
-    mos("M3", "M3", int(design["mos"]["M3"]["fingers"]) + 2)
+    for index, count in enumerate(floorplan.segments(int(design["mos"]["M3"]["fingers"]))):
+        mos(f"M3_{index}", "M3", count)
     for name, c in design["cap"].items():
         columns = int(c.get("columns", 1))
         if int(c["units"]) % columns:

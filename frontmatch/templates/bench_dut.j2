@@ -13,3 +13,7 @@ Cfeed IBIAS_SOURCE 0 {{ feed.farad }}
 {%- else %}
 Ireference VDD IBIAS {{ (design.ibias_ua * 1e-6) | round(9) }}
 {%- endif %}
+* The first guess of the operating point puts IBIAS at 0.6 VDD. Without it ngspice can settle, at
+* some corners, on a false point where the reference current flows as gate current of MB2 with
+* IBIAS near 1e9 V (seen at ff_0 on the RC extraction).
+.nodeset v(IBIAS)={0.6*vdd}

@@ -22,7 +22,7 @@ front-match layout --kit sky130 && front-match signoff --kit sky130
 
 `python -m frontmatch.losses --kit sky130 [--corner tt_27]` is the loss table of the RC extraction: it simulates the sp bench, then again with the extracted resistors of one net at a time shorted, and prints S21, S11, NF and the supply current of each run. `--ibias-feed L,R[,C]` adds a run with a bond wire on the IBIAS pin.
 
-`python -m frontmatch.centring --kit sky130` centres the spirals and the tuning capacitors on the RC extraction: it searches on the extraction, writes the values into designs/sky130.toml, rebuilds the layout and repeats until the rebuild no longer moves Re(Zin) or the S21 peak, and fails after three passes. `--once --netlist PATH` searches once on any netlist (the schematic, for example) without writing, and `--mirror VALUES_CSV` derives M1's finger count from a sign-off run's supply currents.
+`python -m frontmatch.centring --kit sky130` centres the spirals and the tuning capacitors on the RC extraction: it searches on the extraction, writes the values into designs/sky130.toml, rebuilds the layout and repeats until the rebuild no longer moves Re(Zin) or the S21 peak, and fails after three passes or when the S21 peak lies at the edge of its sweep (1.0 to 2.2 GHz). `--once --netlist PATH` searches once on any netlist (the schematic, for example) without writing, `--measure [--netlist PATH]` only simulates the design file's values at the nine corners and prints them, and `--mirror VALUES_CSV` derives M1's finger count from a sign-off run's supply currents.
 
 `front-match signoff --kit KIT` runs `signoff run signoff/gps_lna_KIT.toml` and returns its exit code. The commands `size`, `bench`, `mc` and `views` are not built yet and say so (see signoff/pending).
 
