@@ -198,7 +198,46 @@ pending entry that holds it.
        0.6 mm² goal.
      - minor
      - The core and the capacitors sit between Lg and Ld, above Ls.
-     - The area figure of ``signoff run`` (0.595 mm²).
+     - The area figure of ``signoff run`` (0.595 mm² at e593077). The centring has since grown
+       Lg and Ld, and the run of 9c86bce gives 0.664 mm², so the goal is missed again.
+   * - L8
+     - Magic's extraction joins the n-well under the one-piece PMOS row into a chain of 43 ohm
+       links from finger to finger, tied to the ring at three points, so the middle fingers'
+       bodies sat about 470 ohm from VDD. Tying every body to its supply in the netlist gave
+       0.54 dB of S21 at ff_100 for the PMOS and 0.20 dB for the NMOS.
+     - serious
+     - M3 is cut into segments of at most 24 fingers on drain columns, with an n-tap column tied
+       to the VDD strip in each cut and dummies at the row's two ends only. The NMOS rows are
+       not cut yet.
+     - tests/test_layout_sky130.py (the segment counts, a count just past 24, an odd count, a tap
+       on VDD in every cut, and real fingers on G3 beside each cut), and the loss table of
+       9c86bce in doc/sky130_centring.md (VDD +0.21 dB at ff_100, from +0.55 dB).
+   * - L9
+     - Co's bottom plate reached the RFOUT pin through a strip under 1 um wide and a 2 um track:
+       one 3.90 ohm resistor in series with the 50 ohm load, 0.18 dB at ff_100.
+     - serious
+     - The RFOUT track is 4 um wide and the last of the channel, and Co's metal3 bottom plate
+       joins it in metal3 across its width (0.012 ohm).
+     - tests/test_layout_sky130.py (RFOUT is the last track and the drop reaches it), and the
+       loss table of 9c86bce (RFOUT +0.00 dB).
+   * - L10
+     - The tank's return from Cb and Ccas ran through the guard ring's metal1 to the Ls ground
+       terminal.
+     - serious
+     - A 3 um metal4 strap runs from the bars of Cb and Ccas down the right of the guard ring and
+       under it to the Ls ground terminal.
+     - tests/test_layout_sky130.py (the strap down the ring's side and under it), and the steps
+       table in doc/sky130_centring.md (+0.15 dB at ff_100 at fixed values).
+   * - L11
+     - At ff_0 ngspice settled on a false operating point with 0.1 mA of supply current: IBIAS at
+       about 1.4e9 V and the reference current flowing as gate current of MB2. A bench that
+       lands there reads S21 of -23.5 dB.
+     - serious
+     - Every bench deck starts its operating point from ``.nodeset v(IBIAS)={0.6*vdd}``, and the
+       cost probe's deck too.
+     - tests/test_losses.py (the line in each of the sp, noise and stability decks, with and
+       without a bond wire on IBIAS), and the supply currents of the run of 9c86bce (4.99 to
+       5.32 mA at the nine corners).
    * - R13
      - The layout pass alone cannot reach 12 dB at ff_100. Removing every ohm of wire resistance
        gives back 4.3 to 4.6 dB, and 1.7 dB of wiring capacitance loss stays.
@@ -206,9 +245,10 @@ pending entry that holds it.
      - A budget of at least 15 dB on the schematic at the worst corner. Centred on the schematic
        with N = 60 it gives 16.3 dB at ff_100 (13.4 dB as built at e593077, not centred for
        itself).
-     - The budget table in doc/sky130_centring.md, and S21 in ``signoff run`` on the extraction,
-       which is still missed at the four 100 C corners, by up to 0.59 dB
-       (gps_lna_sky130:spec:s21_db).
+     - The budget table in doc/sky130_centring.md, and S21 in ``signoff run`` on the extraction:
+       missed at the four 100 C corners by up to 0.59 dB at 29f58a1, and met at every corner at
+       9c86bce (12.24 dB at ss_100) after the second pass (L8 to L11, and 4 um fingers, which
+       give 16.9 dB at the worst corner on the schematic).
    * - R14
      - Mending the mirror breaks the supply row: with the source resistance gone the current
        rises towards N times IBIAS, and the high mismatch sample passes 6 mA.
@@ -216,7 +256,8 @@ pending entry that holds it.
      - N is derived from the extracted mirror gain with two sigma of mismatch under 6 mA
        (``python -m frontmatch.centring --mirror``): 0.0856 mA a finger and 5.7 % sigma gave 60
        fingers and 5.24 mA predicted at the worst corner. Sign-off at 29f58a1 read 5.42 mA, and
-       the same rule on that run (4.1 % sigma) keeps 60 fingers.
+       the same rule on that run (4.1 % sigma) keeps 60 fingers. With 4 um fingers, sign-off at
+       9c86bce reads 5.32 mA and 5.7 % sigma, a target of 5.39 mA, and 60 fingers stay.
      - idd_ma and idd_mc in ``signoff run``, and tests/test_centring.py (the finger count against
        a hand calculation, and a case just past the limit).
    * - R17
@@ -226,4 +267,5 @@ pending entry that holds it.
        loop stops when the rebuild moves Re(Zin) by less than 1 ohm and the S21 peak by less
        than 0.3 %, or fails after three passes.
      - tests/test_centring.py (a loop that stops after two passes, one that fails after three,
-       and a peak just past its bound), and the passes in doc/sky130_centring.md.
+       a peak just past its bound, and a peak on either edge of the sweep, which must fail), and
+       the passes in doc/sky130_centring.md.

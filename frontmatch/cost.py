@@ -15,6 +15,7 @@ XDUT RFIN RFOUT IBIAS VDD VSS gps_lna
 Vsupply VDD 0 {{vdd}}
 Vground VSS 0 0
 Ireference VDD IBIAS {ibias}
+.nodeset v(IBIAS)={{0.6*vdd}}
 Vsource SOURCE 0 dc 0 sin(0 {amplitude} 1575e6)
 Rsource SOURCE RFIN 50
 Rload RFOUT 0 50

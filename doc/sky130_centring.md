@@ -2,10 +2,12 @@
 
 After the RF layout pass (doc/sky130_first_block.md) the block met every row on our RC
 extraction except S21, which sat between 9.6 and 11.4 dB against 12 dB. This note covers the
-three steps taken on it: the gain budget on the schematic, the finger count of the mirror, and
-the centring of the passives on the extraction with the layout rebuilt after each trim. S21 is
-still missed at the four 100 C corners after them, by up to 0.59 dB, and the row stays in
-signoff/pending.
+steps taken on it: the gain budget on the schematic, the finger count of the mirror, the
+centring of the passives on the extraction with the layout rebuilt after each trim, and a second
+pass on the layout and the finger width. After the first three, S21 still missed 12 dB at the four
+100 C corners by up to 0.59 dB. After the second pass, `signoff run` on the extraction of commit
+9c86bce gives at least 12.24 dB at every corner (ss_100 is the worst) and 13.3 to 13.8 dB over
+the ten mismatch samples, and the S21 row has left signoff/pending.
 
 ## The centring tool
 
@@ -15,16 +17,21 @@ the netlist and runs one ngspice process a corner, each sweeping a batch of cand
 `alterparam`, so the kit's models load once a batch. A compass search takes, batch by batch, the
 candidate with the largest least S21 over the nine corners, charged 10 dB for every dB by which
 S11 passes -11 dB or NF passes 3.85 dB at any corner. Each candidate is simulated over the band
-and over 1.35 to 1.80 GHz, where the S21 peak is found by a parabola through the highest point.
+and over 1.0 to 2.2 GHz in 10 MHz steps, where the S21 peak is found by a parabola through the
+highest point. The sweep ran from 1.35 to 1.80 GHz until the fifth run below, whose peaks fell
+on its lower edge.
 
 Without `--once` the tool runs the centring loop on the RC extraction. After each trim it writes
 the values into designs/sky130.toml, rebuilds the layout and the extraction, and simulates the
 new extraction at the trimmed values. The loop stops when the rebuild moved Re(Zin) at f0 at
-tt_27 by less than 1 ohm and the S21 peak by less than 0.3 %, and fails after three passes.
-tests/test_centring.py holds a loop that stops, one that fails after three passes, a missing
-extraction and garbled netlists, which must fail.
+tt_27 by less than 1 ohm and the S21 peak by less than 0.3 %, and fails after three passes. A
+peak on either edge of the sweep is not a peak, so the loop fails there too instead of judging
+its move. tests/test_centring.py holds a loop that stops, one that fails after three passes, a
+peak at each edge, a missing extraction and garbled netlists, which must fail. `--measure` only
+simulates the design file's values at the nine corners and prints the table below.
 
-A batch of 17 candidates takes about 50 s on the extraction on 8 cores, and 5 s on the schematic.
+A batch of 17 candidates takes about 57 s on the extraction of commit 9c86bce on 8 cores (the
+last run: 8 batches in 457 s), and about 9 s on the schematic.
 
 ## Gain budget on the schematic
 
@@ -57,6 +64,28 @@ block keeps only about 11.4 dB at ff_100 (below), so the layout costs about 5 dB
 corner: about 1.2 dB of it in the extracted body sheets, which we do not trust, and the rest in
 wiring capacitance at OUT, G1 and S and in the remaining resistance.
 
+### Finger width
+
+With 5 um fingers every search left Cex at the kit's smallest side, so the input wanted less
+gate capacitance than M1 had. In the inductively degenerated stage the matched gain goes with
+gm/Cgs, so M1 and its replica MB1 (and M2 and MB2, which share the unit) were tried narrower at
+the same finger count, and so at the same current. Each variant was centred on its own schematic
+with `python -m frontmatch.centring --kit sky130 --once --design VARIANT --netlist SCHEMATIC
+--models MODELS` (16 batches each), from the design file of the fifth run below with only the
+finger width changed. The variants' schematics were written by a script outside the repository,
+so this table cannot be rerun from it as it stands.
+
+| Finger width | Least S21 on the schematic | Corner | S21 at ff_100 | Lg, Ls, Ld across |
+|---|---|---|---|---|
+| 5 um | 16.39 dB | ff_100 | 16.39 dB | 411, 104, 382 um |
+| 4 um | 16.91 dB | ss_100 | 17.00 dB | 427, 100, 398 um |
+| 3 um | 16.38 dB | ss_100 | 17.26 dB | 462, 92, 398 um |
+
+At 3 um ss_100 falls back (the narrow device runs short of overdrive at the slow, hot corner)
+and Lg grows to 462 um. The design takes 4 um. At tt_27 on the schematic of commit 9c86bce, M1
+has gm 54.4 mS at 5.15 mA (gm/ID 10.6 /V) and Cgg 184 fF, so gm/(2 pi Cgg) is about 47 GHz
+(an ngspice op run with device probes, outside the repository).
+
 ## Supply current and the mirror
 
 The RF layout pass took most of the source resistance out, so the core current is now about
@@ -66,6 +95,12 @@ the worst corner (ff_100) and a mismatch spread of 5.7 % (one sigma over the ten
 sigma under the 6 mA limit is 5.39 mA, and at 0.0856 mA a finger the mirror allows 60 fingers
 (5.24 mA at the worst corner). M1 and M2 went from 56 to 60 fingers. The current is set by N and
 the DC wiring only, so it does not change with the centring passes.
+
+After the second pass (4 um fingers) the same rule on the sign-off run of commit 9c86bce reads
+5.319 mA at the worst corner (ff_100 and ff_0) and 5.7 % sigma over the ten samples (4.59 to
+5.67 mA), so the target is 5.39 mA and 60 fingers stay, with 0.07 mA of margin to the two sigma
+target. The wider Ls trace tried below would have raised the current at ff_100 from 5.38 to
+5.65 mA, past that target.
 
 ## Centring passes
 
@@ -101,66 +136,181 @@ C3 10.8 um, Cex 2.0 um, Ct 3.2 um and Co 30 um square. Cex and Ct sit at the kit
 side and C1 and Co at its largest, so the search is held by the kit's bounds on four of its
 eight variables.
 
+The next four runs came with the second pass (below). Each stopped after one pass.
+
+| Run | After | Search | Predicted at tt_27 | After the rebuild | Least S21 |
+|---|---|---|---|---|---|
+| fourth | PMOS taps, RFOUT in metal3 | 14 batches | 30.48 ohm, peak 1.3907 GHz | 30.47 ohm, 1.3910 GHz | 11.95 dB (ff_100) |
+| fifth | tank return in metal4 | 12 batches | 30.39 ohm, peak 1.3500 GHz | 30.40 ohm, 1.3500 GHz | 11.84 dB (ff_100) |
+| sixth | 4 um fingers | 13 batches | 30.26 ohm, peak 1.3500 GHz | 30.26 ohm, 1.3500 GHz | 12.24 dB (ss_100) |
+| seventh | sweep 1.0 to 2.2 GHz | 8 batches | 30.26 ohm, peak 1.3430 GHz | 30.26 ohm, 1.3429 GHz (0.00 ohm, 0.01 %) | 12.24 dB (ss_100) |
+
+The fifth and sixth runs read their peaks on the lower edge of the old sweep, so their stop was
+not judged on a real peak. The sweep was widened and the loop made to fail on an edge, and the
+seventh run repeated the loop from the sixth run's values. It moved only Cex (2.0 to 2.1 um).
+Its extraction at the centred values, as printed by the run:
+
+| Corner | S21 (dB) | S11 (dB) | NF (dB) | Re(Zin) at f0 (ohm) | S21 peak (GHz) |
+|---|---|---|---|---|---|
+| tt_27 | 13.55 | -12.17 | 2.32 | 30.3 | 1.3429 |
+| ss_0 | 13.72 | -12.31 | 2.32 | 30.6 | 1.3188 |
+| ss_100 | 12.24 | -14.45 | 2.88 | 34.1 | 1.3374 |
+| ff_0 | 13.83 | -11.00 | 2.06 | 28.0 | 1.3663 |
+| ff_100 | 12.67 | -12.09 | 2.49 | 30.1 | 1.3767 |
+| sf_0 | 13.96 | -11.83 | 2.19 | 29.7 | 1.3396 |
+| sf_100 | 12.67 | -13.44 | 2.67 | 32.5 | 1.3554 |
+| fs_0 | 13.85 | -11.71 | 2.19 | 29.4 | 1.3374 |
+| fs_100 | 12.50 | -13.34 | 2.68 | 32.3 | 1.3530 |
+
+The values in designs/sky130.toml are now Lg 410.7 um, Ls 133.4 um, Ld 397.6 um across, C1 five
+units of 30 um, C3 10.7 um, Cex 2.1 um, Ct 2.0 um and Co 30 um square. Ct sits at the kit's
+smallest side and C1 and Co at its largest.
+
 ## Sign-off on the centred extraction
 
-`signoff run signoff/gps_lna_sky130.toml` in `.ci/run` on a clean clone of commit 29f58a1
-(doc/results_sky130.md). The wiring of the Cex strap changed after the loop's last rebuild (a
-notch in the S strap that the DRC flagged), so these figures are from a layout rebuilt once more
-at the same values.
+`signoff run signoff/gps_lna_sky130.toml` (signoff 1.6c) on the build of commit 9c86bce
+(doc/results_sky130.md, written by `python -m frontmatch.report` from that run). The last column
+is the run of commit 29f58a1, after the first three centring runs. The verdict is OPEN: the lvs
+item keeps its 'tool:' row, and the IIP3 and P1dB rows wait for their benches.
 
-| Figure | tt_27 | Worst corner | After the RF layout pass (e593077), worst | Limit |
+| Figure | tt_27 | Worst corner (9c86bce) | Worst corner (29f58a1) | Limit |
 |---|---|---|---|---|
-| S21 | 12.94 dB | 11.41 dB (ff_100) | 9.61 dB | at least 12 dB |
-| S21 below 12 dB | | ss_100 11.69, fs_100 11.84, sf_100 11.96 dB | every corner | |
-| S11 | -12.2 dB | -11.0 dB (ff_0) | -11.0 dB | at most -10 dB |
-| NF | 2.55 dB | 3.60 dB (ss_100) | 3.92 dB | at most 4 dB |
-| K minimum | 4.10 | 3.61 (ss_0) | 4.49 | at least 1 |
-| largest delta | 0.947 | 0.951 (ss_100) | 0.958 | at most 1 |
-| supply current | 5.20 mA | 5.42 mA (ff_100) | 4.89 mA | at most 6 mA |
-| S22 | -6.8 dB | -6.6 dB (ss_100) | -8.2 dB | goal: at most -11 dB |
+| S21 | 13.6 dB | 12.24 dB (ss_100) | 11.41 dB (ff_100) | at least 12 dB |
+| S11 | -12.2 dB | -11.0 dB (ff_0) | -11.0 dB (ff_0) | at most -10 dB |
+| NF | 2.43 dB | 3.49 dB (ss_100) | 3.60 dB (ss_100) | at most 4 dB |
+| K minimum | 3.75 | 3.32 (ss_0) | 3.61 (ss_0) | at least 1 |
+| largest delta | 0.949 | 0.953 (ss_100) | 0.951 (ss_100) | at most 1 |
+| supply current | 5.17 mA | 5.32 mA (ff_0, ff_100) | 5.42 mA (ff_100) | at most 6 mA |
+| S22 | -6.0 dB | -5.7 dB (ss_100) | -6.6 dB (ss_100) | goal: at most -11 dB |
+| area | | 0.664 mm² | | goal: at most 0.6 mm² |
 
-Over the ten mismatch samples at tt_27, S21 is 12.7 to 13.1 dB, S11 -12.3 to -12.0 dB, NF 2.51
-to 2.61 dB and the supply current 4.73 to 5.59 mA. The current came out 0.18 mA above the
-5.24 mA that the mirror rule predicted. `--mirror` on this run (5.42 mA at the worst corner,
-4.1 % sigma over these ten samples) keeps 60 fingers with a target of 5.54 mA. Ten samples give
-a rough sigma, 5.7 % in the first run and 4.1 % in this one, so the two sigma margin is
-0.12 mA on the second estimate and would be short by 0.06 mA on the first.
+Over the ten mismatch samples at tt_27, S21 is 13.3 to 13.8 dB, S11 -12.4 to -11.9 dB, NF 2.38
+to 2.49 dB and the supply current 4.59 to 5.67 mA. DRC is clean in the kit's KLayout deck and in
+Magic's rules, and the project's own LVS of the stand-in matches.
 
-## What is left of S21
+## The second pass on S21
 
-At ff_100 the block is 0.59 dB short. The schematic centred for itself gives 16.3 dB there, so
-the layout costs about 5 dB at the worst corner. The loss table of the RF layout pass books about
-1.2 dB of it to the extracted substrate sheet under the NMOS rows, which doc/sky130_first_block.md
-says we do not trust, and about 1.7 dB to wiring capacitance. One more run gave the search room past the
-kit's side bounds, with C1 as six units and Co as two: after its first pass and rebuild the
-least S21 was 11.27 dB at ff_100 (the extra units add wiring), the rebuild moved the peak by
-0.44 %, and the run was stopped in its second pass and the design file put back. The ways on
-that we see, none of them tried yet: less capacitance at OUT (the OUT strap crosses Ccas on metal5), so that Ld can
-come down to f0 with a higher tank resistance; a bias that rises with temperature, since all four
-misses are at 100 C; and a measured substrate model in place of Magic's sheet.
+### Where the gain went at ff_100
 
-The S21 peak of the wide sweep sits near 1.37 to 1.41 GHz, 11 to 13 % below f0, and Re(Zin) at
-f0 is 28 to 35 ohm. The search trades the peak for gain in the band: a smaller Ld would bring
-the output resonance up to f0 with the capacitance now at OUT, but lowers the tank's resistance
-more than the tuning gains, and S11 at ff_0 holds the input. Both figures lie outside the
-project's own intent checks (Re(Zin) within 40 to 60 ohm, S21 peak within 3 % of f0) that the
-fault issue will build, so this is listed as an open point of the design, not a result.
+`python -m frontmatch.losses --kit sky130 --corner ff_100` on the build of commit 8261e56 (the
+layout after the third centring run) and on the build of commit 9c86bce:
+
+| Resistors shorted | 8261e56 | 9c86bce |
+|---|---|---|
+| none (S21 as extracted) | 11.36 dB | 12.67 dB |
+| VSS | +0.62 dB | +0.42 dB |
+| VDD | +0.55 dB | +0.21 dB |
+| OUT | +0.25 dB | +0.14 dB |
+| S | +0.23 dB | +0.28 dB |
+| RFOUT (one resistor) | +0.18 dB | +0.00 dB |
+| G1 | +0.10 dB | +0.07 dB |
+| A | +0.09 dB | +0.10 dB |
+| every net | +2.07 dB (13.43 dB) | +1.23 dB (13.90 dB) |
+
+At ss_100, the worst corner now, the same command on 9c86bce gives 12.24 dB as extracted, VSS
++0.51, S +0.25, VDD +0.23 and OUT +0.13 dB, and 13.52 dB with every resistor shorted. Shorting
+S raises the supply current (5.32 to 5.60 mA at ff_100), since the source wiring degenerates M1
+against its replica at DC as well.
+
+Two probes outside the repository pointed at the rest. With each transistor's body terminal
+moved onto its supply in the netlist of 8261e56, S21 at ff_100 rose by 0.54 dB for the PMOS,
+0.20 dB for the NMOS and 0.74 dB for both: Magic's extraction joins the n-well under the PMOS
+row into a chain of 43 ohm links from finger to finger, tied to the ring at three points only, so
+the middle fingers' bodies sat about 470 ohm from VDD. And the S-parameters at f0 at ff_100 gave
+a maximum available gain of 12.72 dB against 11.37 dB of S21, most of the difference in the
+output mismatch (S22 -7.1 dB). Moving Co or Ld alone recovers little of it, because S11 at ff_0
+moves with the output through M3's Cgd: Co at 38 um gave 11.57 dB with S11 at -10.54 dB.
+
+### The steps
+
+Least S21 over the nine corners at the passive values of the run before, each after the layout
+was rebuilt. These came from the centring tool's simulation (the same as `--measure`) on
+intermediate builds that were not committed, so they cannot be rerun from the repository.
+
+| Step | Least S21 | Worst S11 | Kept |
+|---|---|---|---|
+| 8261e56 as built | 11.36 dB (ff_100) | -10.94 dB | |
+| PMOS row in four segments of at most 24 fingers, n-tap columns in the cuts | 11.61 dB | -11.02 dB | yes |
+| the same with segments of at most 12 fingers | 11.54 dB | -10.97 dB | no |
+| Co's bottom plate onto the RFOUT track in metal3 | 11.87 dB | -11.11 dB | yes |
+| fourth centring run | 11.95 dB | -11.06 dB | yes |
+| tank return in metal4 from Cb and Ccas to the Ls ground terminal | 12.10 dB | -10.38 dB | yes |
+| metal4 over the whole S bar | 11.92 dB, against 11.95 dB | -11.00 dB | no |
+| fifth centring run | 11.84 dB | -11.00 dB | yes |
+| S11 target of -10.5 dB in the search instead of -11 dB | 12.09 dB | -10.50 dB | no |
+| 4 um fingers on M1, MB1, M2 and MB2 | 12.35 dB (ss_100) | -10.20 dB | yes |
+| sixth and seventh centring runs | 12.24 dB (ss_100) | -11.00 dB | yes |
+
+The PMOS row. M3 is now four segments (24, 24, 22 and 24 fingers, the two row-end dummies
+included) with an n-tap column in each cut, tied to the VDD strip over the row by a via. The
+cuts fall on drain columns, so the gate contacts keep alternating and the two gate bars run on
+across each cut, and only the two ends of the row carry dummies. The body chain now breaks into
+four chains of 22 to 24 links, and the median body resistance of the M3 fingers fell from 468 to
+279 ohm. Segments of 12 fingers brought it to 166 ohm but lost more in the drain ends and the
+longer row than the taps gave.
+
+The output port. Co's bottom plate reached the RFOUT pin through the array's metal4 strip (under
+1 um wide) and a 2 um metal3 track, which Magic extracts as one 3.90 ohm resistor in series with
+the 50 ohm load. The RFOUT track is
+now 4 um wide and the last of the channel, next to the passives row, and Co's metal3 bottom plate
+joins it in metal3 across its width (0.012 ohm). The metal4 drops from the top plates of the
+passives in that row are now the plate's width less 1 um (0.8 um before).
+
+The tank return. The current of Ld's cold end returned from Cb and Ccas through the guard ring's
+metal1 to the Ls ground terminal, where the VSS pin is. A 3 um metal4 strap now runs down the
+right of the guard ring and under it to that terminal.
+
+The false operating point. With the tank return in place, ngspice settled at ff_0 on an operating
+point with 0.1 mA of supply current: IBIAS at about 1.4e9 V, VB at -1.1 V, and the reference
+current flowing as gate current of MB2. Every bench deck now starts its operating point with
+`.nodeset v(IBIAS)={0.6*vdd}` (frontmatch/templates/bench_dut.j2, and the cost probe's deck),
+and ff_0 then settles at 5.31 mA with IBIAS at 1.11 V.
+
+The finger width: see Finger width above.
+
+Not adopted. A 16 um trace on Ls (10 um now) at the same outer diameter gave 12.54 dB at ff_100 but
+S11 at -9.93 dB, and it raised the supply current at ff_100 from 5.38 to 5.65 mA, past the two
+sigma target, because the spiral's DC resistance sits under M1's source and not under the
+replica's. A 24 um trace on Ld gave +0.26 dB with S11 at -10.28 dB at ff_0. Neither was centred
+further.
+
+## What stays open
+
+The margins are small: 0.24 dB on S21 at ss_100, 1.0 dB on S11 at ff_0, 0.51 dB on NF at ss_100,
+and 0.07 mA between the worst-corner current and the two sigma target. The extracted substrate
+and n-well sheets that carry part of the body loss are still Magic's tile model (see The body
+network in doc/sky130_first_block.md), so these figures lean on a model we trust to its order
+of magnitude only.
+
+The S21 peak of the wide sweep sits at 1.32 to 1.38 GHz, 12 to 16 % below f0, and Re(Zin) at f0
+is 28 to 34 ohm. The search trades both for gain in the band with S11 held at -11 dB, and S22 is
+-5.7 dB at worst against the -11 dB goal, since OUT sees about 106 ohm through Co. These lie
+outside the plan's intent (Zin 50 ohm and the peak on f0 in the centring step of the plan's
+sizing) and outside the project's own intent checks (Re(Zin) within 40 to 60 ohm, S21 peak
+within 3 % of f0) that the fault issue will build. They are an open point of the design, not a
+result.
+
+The area grew to 0.664 mm² (0.595 mm² after the RF layout pass), with Lg and Ld larger after
+the centring; it is a goal, and missed.
 
 ## Swing at OUT against -20 dBm
 
 Review finding R2 asks whether OUT can take the swing at the P1dB limit. The operating point
-comes from an ngspice op run of the schematic of the N = 60 design (passives do not change it).
+comes from an ngspice op run of the schematic of commit 9c86bce (4 um fingers) with the sp
+bench's supplies and device probes, from a deck outside the repository.
 
 | Corner | V(OUT) | V(A) | Vdsat M2 | Vsdsat M3 | Room down | Room up |
 |---|---|---|---|---|---|---|
-| tt_27 | 0.787 V | 0.323 V | 0.111 V | 0.233 V | 0.35 V | 0.78 V |
-| ss_0 | 0.698 V | 0.353 V | 0.111 V | 0.226 V | 0.23 V | 0.88 V |
-| ss_100 | 0.850 V | 0.362 V | 0.136 V | 0.266 V | 0.35 V | 0.68 V |
-| ff_100 | 0.958 V | 0.313 V | 0.124 V | 0.267 V | 0.52 V | 0.58 V |
+| tt_27 | 0.787 V | 0.323 V | 0.118 V | 0.233 V | 0.35 V | 0.78 V |
+| ss_0 | 0.697 V | 0.353 V | 0.119 V | 0.226 V | 0.23 V | 0.88 V |
+| ss_100 | 0.849 V | 0.364 V | 0.146 V | 0.267 V | 0.34 V | 0.68 V |
+| ff_0 | 0.799 V | 0.292 V | 0.098 V | 0.219 V | 0.41 V | 0.78 V |
+| ff_100 | 0.960 V | 0.306 V | 0.123 V | 0.266 V | 0.53 V | 0.57 V |
 
 Room down is V(OUT) less V(A) and M2's Vdsat, and room up is VDD less M3's Vsdsat and V(OUT).
-At -20 dBm the matched input carries 31.6 mV peak. With 13.3 dB at ss_0 the port sees 146 mV
-peak, 0.21 mW. Co (30 um, about 1.8 pF, 55 ohm at f0) lifts the 50 ohm port to about 111 ohm at
-OUT, so OUT swings about sqrt(2 x 0.21 mW x 111 ohm) = 0.22 V peak. That is just inside the
-0.23 V of room at ss_0, so P1dB will sit close to -20 dBm there and is the row to watch when the
-p1db bench is built. At tt_27 and the 100 C corners there is 0.13 V or more to spare.
+At -20 dBm the matched input carries 31.6 mV peak. With 13.7 dB at ss_0 the port sees 153 mV
+peak, 0.23 mW. Co (30 um, about 1.8 pF, with about 0.11 pF of OUT to RFOUT wiring beside it,
+53 ohm at f0) lifts the 50 ohm port to about 106 ohm at OUT, so OUT swings about
+sqrt(2 x 0.23 mW x 106 ohm) = 0.22 V peak. That is at the 0.23 V of room at ss_0, so P1dB will
+sit close to -20 dBm there and is the row to watch when the p1db bench is built. At tt_27 and
+the 100 C corners there is 0.12 V or more to spare.

@@ -180,7 +180,7 @@ The figures were written by `python -m frontmatch.report` from the run
 commit e593077. doc/results_sky130.md now holds the later run of doc/sky130_centring.md. The first layout's figures are from the same report at commit 1109a99.
 
 | Figure | tt_27 | Worst corner | First layout, worst | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | S11 | -11.8 dB | -11.0 dB (ff_0) | -12.3 dB | at most -10 dB |
 | S21 | 11.1 dB | 9.61 dB (ff_100) | 6.94 dB | at least 12 dB |
 | S22 | -8.6 dB | -8.2 dB (ss_100) | -7.2 dB | goal: at most -11 dB |
@@ -244,14 +244,18 @@ taskset, at tt_27, three times each on an 8-core machine with other runs going. 
 range. One bench at one corner is one ngspice run, and most of its time is the loading of the
 kit's model library.
 
-| Run | RC extraction of the pass (e593077, 1548 resistors) | First RC extraction (1109a99, 1116 resistors) | Schematic (686c713) |
+| Run | Second S21 pass (9c86bce, 1613 resistors) | RC extraction of the pass (e593077, 1548 resistors) | First RC extraction (1109a99, 1116 resistors) | Schematic (686c713) |
 |---|---|---|---|
-| sp bench (one corner) | 5.9 to 6.3 s | 4.3 to 5.3 s | 3.6 to 5.0 s |
-| noise bench | 5.2 to 6.7 s | 4.2 to 5.4 s | 3.8 to 4.2 s |
-| stability bench | 6.3 to 7.5 s | 4.7 to 5.1 s | 3.8 to 4.2 s |
-| 20 ns transient, 10 ps step (2008 steps) | 15.6 to 16.2 s | 9.5 to 10.5 s | 4.2 to 4.9 s |
-| time per transient step | 5.0 to 5.5 ms | 2.6 to 3.0 ms | 0.13 to 0.20 ms |
+| sp bench (one corner) | 5.4 to 9.2 s | 5.9 to 6.3 s | 4.3 to 5.3 s | 3.6 to 5.0 s |
+| noise bench | 5.2 to 9.2 s | 5.2 to 6.7 s | 4.2 to 5.4 s | 3.8 to 4.2 s |
+| stability bench | 6.0 to 9.2 s | 6.3 to 7.5 s | 4.7 to 5.1 s | 3.8 to 4.2 s |
+| 20 ns transient, 10 ps step (2008 steps) | 17.5 to 21.7 s | 15.6 to 16.2 s | 9.5 to 10.5 s | 4.2 to 4.9 s |
+| time per transient step | 5.5 to 7.1 ms | 5.0 to 5.5 ms | 2.6 to 3.0 ms | 0.13 to 0.20 ms |
 
+The extraction of the second S21 pass (doc/sky130_centring.md) was measured the same way on the
+build of commit 9c86bce, with the operating-point guess that the next commit adds to the cost
+probe's deck. The first of its three runs gave the upper end of each bench's range (9.2 s), and
+the other two 5.2 to 7.4 s a bench. A transient step took 6.5, 7.1 and 5.5 ms in the three runs.
 The first extraction measured again on the same day as the pass's gave 3.2 to 4.2 ms a step, so
 the pass's extraction costs about 1.4 to 1.9 times as much a step, for 1.39 times the resistors.
 At 5.3 ms a step, the short forms named in review finding R15 (about 15,000 two-tone and 64,000
