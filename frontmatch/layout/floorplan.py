@@ -374,7 +374,7 @@ def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int])
     right3 = last.bbox.x2 + 0.5 + CONNECTOR_WIDTH
     if first.fingers()[0][0] != "bottom" or last.fingers()[-1][0] != "top":
         raise ValueError("M3: the end dummies must be contacted at the bottom on the left and on top on the right")
-    for index, part in enumerate(parts):
+    for part in parts:
         count = len(part.fingers())
         nets = n3[offset:offset + count + 1]
         offset += count

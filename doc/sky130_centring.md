@@ -285,8 +285,8 @@ of magnitude only.
 The S21 peak of the wide sweep sits at 1.32 to 1.38 GHz, 12 to 16 % below f0, and Re(Zin) at f0
 is 28 to 34 ohm. The search trades both for gain in the band with S11 held at -11 dB, and S22 is
 -5.7 dB at worst against the -11 dB goal, since OUT sees about 106 ohm through Co. These lie
-outside the plan's intent (Zin 50 ohm and the peak on f0 in the centring step of the plan's
-sizing) and outside the project's own intent checks (Re(Zin) within 40 to 60 ohm, S21 peak
+outside the intent of front-match architecture, section Sizing (its centring step trims for Zin
+of 50 ohm and the S21 peak on f0), and outside the project's own intent checks (Re(Zin) within 40 to 60 ohm, S21 peak
 within 3 % of f0) that the fault issue will build. They are an open point of the design, not a
 result.
 
