@@ -25,7 +25,8 @@ print s12_db
 
 * The sp analysis takes the port 1 source at the circuit temperature T, so its NF is referred
 * to T (a series 50 ohm reads 3.01 dB at any T). We refer it to 290 K as the noise bench does,
-* with F290 = 1 + (F_T - 1) T / 290.
+* with F290 = 1 + (F_T - 1) T / 290. NF is read at the middle point of the sweep, which is f0,
+* and not as the worst of the band like the S-parameters.
 let factor_t = 10^(real(NF[{{ (band.points - 1) // 2 }}]) / 10)
 let nf_sp_db = 10 * log10(1 + (factor_t - 1) * $kelvin / 290)
 print nf_sp_db

@@ -171,18 +171,19 @@ smallest side and C1 and Co at its largest.
 `signoff run signoff/gps_lna_sky130.toml` (signoff 1.6c) on the build of commit 9c86bce
 (doc/results_sky130.md, written by `python -m frontmatch.report` from that run). The last column
 is the run of commit 29f58a1, after the first three centring runs. The verdict is OPEN: the lvs
-item keeps its 'tool:' row, and the IIP3 and P1dB rows wait for their benches.
+item keeps its 'tool:' row, and the IIP3 and P1dB rows wait for their benches. The limits are
+those of signoff/gps_lna_sky130.limits.toml.
 
-| Figure | tt_27 | Worst corner (9c86bce) | Worst corner (29f58a1) | Limit |
-|---|---|---|---|---|
-| S21 | 13.6 dB | 12.24 dB (ss_100) | 11.41 dB (ff_100) | at least 12 dB |
-| S11 | -12.2 dB | -11.0 dB (ff_0) | -11.0 dB (ff_0) | at most -10 dB |
-| NF | 2.43 dB | 3.49 dB (ss_100) | 3.60 dB (ss_100) | at most 4 dB |
-| K minimum | 3.75 | 3.32 (ss_0) | 3.61 (ss_0) | at least 1 |
-| largest delta | 0.949 | 0.953 (ss_100) | 0.951 (ss_100) | at most 1 |
-| supply current | 5.17 mA | 5.32 mA (ff_0, ff_100) | 5.42 mA (ff_100) | at most 6 mA |
-| S22 | -6.0 dB | -5.7 dB (ss_100) | -6.6 dB (ss_100) | goal: at most -11 dB |
-| area | | 0.664 mm² | | goal: at most 0.6 mm² |
+| Figure | tt_27 | Worst corner (9c86bce) | Worst corner (29f58a1) |
+|---|---|---|---|
+| S21 | 13.6 dB | 12.24 dB (ss_100) | 11.41 dB (ff_100) |
+| S11 | -12.2 dB | -11.0 dB (ff_0) | -11.0 dB (ff_0) |
+| NF | 2.43 dB | 3.49 dB (ss_100) | 3.60 dB (ss_100) |
+| K minimum | 3.75 | 3.32 (ss_0) | 3.61 (ss_0) |
+| largest delta | 0.949 | 0.953 (ss_100) | 0.951 (ss_100) |
+| supply current | 5.17 mA | 5.32 mA (ff_0, ff_100) | 5.42 mA (ff_100) |
+| S22 | -6.0 dB | -5.7 dB (ss_100) | -6.6 dB (ss_100) |
+| area | | 0.664 mm² | |
 
 Over the ten mismatch samples at tt_27, S21 is 13.3 to 13.8 dB, S11 -12.4 to -11.9 dB, NF 2.38
 to 2.49 dB and the supply current 4.59 to 5.67 mA. DRC is clean in the kit's KLayout deck and in
@@ -284,7 +285,7 @@ of magnitude only.
 
 The S21 peak of the wide sweep sits at 1.32 to 1.38 GHz, 12 to 16 % below f0, and Re(Zin) at f0
 is 28 to 34 ohm. The search trades both for gain in the band with S11 held at -11 dB, and S22 is
--5.7 dB at worst against the -11 dB goal, since OUT sees about 106 ohm through Co. These lie
+-5.7 dB at worst, short of its goal, since OUT sees about 106 ohm through Co. These lie
 outside the intent of front-match architecture, section Sizing (its centring step trims for Zin
 of 50 ohm and the S21 peak on f0), and outside the project's own intent checks (Re(Zin) within 40 to 60 ohm, S21 peak
 within 3 % of f0) that the fault issue will build. They are an open point of the design, not a

@@ -3,55 +3,51 @@
 This is the current-reuse inverter LNA on SKY130 at 1.8 V, taken from the sizing in
 designs/sky130.toml through layout, our own RC extraction and `signoff run`. The first layout
 lost most of its gain in wire resistance. The RF layout pass described here rebuilt the layout
-around the RF currents and fixed two faults of the extraction. On the extraction of the pass the
-block meets S11, NF, stability and supply current at all nine corners and over mismatch, and the
-area goal. It still misses S21 at every corner (9.6 to 11.4 dB against 12 dB), which the gain
-budget and the centring on the RC extraction take up next. The twotone and p1db benches are not
-built yet, so IIP3 and P1dB have not been measured. Every miss is a row of signoff/pending.
-The figures here are those of the RF layout pass (commit e593077). The gain budget, the mirror's
-finger count and the centring on the extraction that followed are in doc/sky130_centring.md.
+around the RF currents and fixed two faults of the extraction. On the extraction of the pass
+(commit e593077) the block met S11, NF, stability and supply current at all nine corners and
+over mismatch, and the area goal, but missed S21 at every corner. The gain budget, the mirror's
+finger count, the centring on the extraction and a second layout pass that closed S21 are in
+doc/sky130_centring.md, and the latest sign-off figures in doc/results_sky130.md. The figures in
+this note are those of the commits it names.
 
 ## Circuit
 
-M1 (NMOS) and M3 (PMOS) share the core current of about 4.7 mA, and M2 is the cascode that
-carries it from node A to OUT. The input goes through Lg to node G, which drives M1's gate through
-C1 and M3's gate through C3. Ls degenerates M1's source. Ld, with Ct and the device capacitance,
-tunes OUT to 1.575 GHz, and Cb bypasses its far end (T) to ground. Co couples OUT to RFOUT.
+M1 (NMOS) and M3 (PMOS) share the core current, and M2 is the cascode that carries it from node A
+to OUT. The input goes through Lg to node G, which drives M1's gate through C1 and M3's gate
+through C3. Ls degenerates M1's source. Ld, with Ct and the device capacitance, tunes OUT, and Cb
+bypasses its far end (T) to ground. Co couples OUT to RFOUT.
 
 The bias comes from a 100 uA reference current into IBIAS, fed from off the chip, and a
-low-voltage cascode mirror. MB1 is one finger of the same 5 um x 0.15 um device as M1, so the
-mirror ratio is the finger count of M1. MB2 sits on top of MB1 as the replica of M2, so node A and
-MB1's drain sit at the same voltage (review finding R3). Rc sets the drop between IBIAS and VB.
-M3's gate is biased from OUT through Rf, so M3 acts as a diode at DC.
+low-voltage cascode mirror. MB1 is one finger of the same device as M1, so the mirror ratio is
+the finger count of M1. MB2 sits on top of MB1 as the replica of M2, so node A and MB1's drain
+sit at the same voltage (review finding R3). Rc sets the drop between IBIAS and VB. M3's gate is
+biased from OUT through Rf, so M3 acts as a diode at DC.
 
 The gates of M2 and MB2 are on their own node CG, fed from IBIAS through Rcas (about 4 kohm,
-carrying no DC current) and held at AC ground by Ccas on CG. At 36 pF Ccas is 2.8 ohm at f0,
-under a fifth of 1/gm2 (17.7 ohm). With the decoupling behind Rcas, a bond wire on the IBIAS pin
-sees a few kilohm and cannot resonate with Ccas (review finding R16).
+carrying no DC current) and held at AC ground by Ccas on CG, whose reactance at f0 is under a
+fifth of 1/gm2. With the decoupling behind Rcas, a bond wire on the IBIAS pin sees a few kilohm
+and cannot resonate with Ccas (review finding R16).
 
-| Device | Kit cell | Size (MIM: area capacitance at 2 fF/um²) | Role |
-|---|---|---|---|
-| M1 | nfet_01v8 | 56 x 5 um / 0.15 um, two halves of 28 | input transconductor |
-| M2 | nfet_01v8 | 56 x 5 um / 0.15 um, two halves of 28 | cascode |
-| M3 | pfet_01v8 | 92 x 5 um / 0.17 um | current-reuse PMOS |
-| MB1, MB2 | nfet_01v8 | 1 x 5 um / 0.15 um each | mirror and its cascode replica |
-| Lg | met5 spiral | 4 turns, 13 um, 2 um spacing, 387.5 um across: 10.45 nH, 11.2 ohm | input series L |
-| Ls | met5 spiral | 2 turns, 10 um, 2 um, 171 um: 1.25 nH, 3.3 ohm | source degeneration |
-| Ld | met5 spiral | 4 turns, 12.8 um, 2 um, 339.9 um: 8.55 nH, 9.8 ohm | output tank |
-| C1 | cap_mim_m3_1 | 4 x 29.7 um square, 7.1 pF | M1 gate coupling |
-| C3 | cap_mim_m3_1 | 9 um square, 0.16 pF | M3 gate coupling |
-| Cex | cap_mim_m3_1 | 4.1 um square, 34 fF | added Cgs of M1 |
-| Ct | cap_mim_m3_1 | 4.8 um square, 46 fF | output trim |
-| Co | cap_mim_m3_1 | 26.8 um square, 1.4 pF | output coupling |
-| Cb | cap_mim_m3_1 | 2 columns of 4 x 25 um square, 10 pF | Ld bypass |
-| Ccas | cap_mim_m3_1 | 5 columns of 4 x 30 um square, 36 pF | cascode gate decoupling |
-| Cvb | cap_mim_m3_1 | 20 um square, 0.8 pF | VB decoupling |
-| Rc, Rb, Rf, Rcas | res_xhigh_po_0p69 | 1.1, 0.69, 6.9 and 1.38 um long | bias drop, M1 gate feed (2 kohm), M3 gate feed (20 kohm), cascode gate feed |
+| Device | Kit cell | Role |
+|---|---|---|
+| M1 | nfet_01v8 | input transconductor, two halves |
+| M2 | nfet_01v8 | cascode, two halves |
+| M3 | pfet_01v8 | current-reuse PMOS |
+| MB1, MB2 | nfet_01v8 | mirror and its cascode replica, one finger each |
+| Lg, Ls, Ld | met5 spirals, drawn by the project | input series L, source degeneration, output tank |
+| C1, C3 | cap_mim_m3_1 | M1 and M3 gate coupling |
+| Cex | cap_mim_m3_1 | added Cgs of M1 |
+| Ct | cap_mim_m3_1 | output trim |
+| Co | cap_mim_m3_1 | output coupling |
+| Cb | cap_mim_m3_1 | Ld bypass |
+| Ccas | cap_mim_m3_1 | cascode gate decoupling |
+| Cvb | cap_mim_m3_1 | VB decoupling |
+| Rc, Rb, Rf, Rcas | res_xhigh_po_0p69 | bias drop, M1 gate feed (2 kohm), M3 gate feed (20 kohm), cascode gate feed |
 
-Inductances and resistances are the model's (modified Wheeler, met5 at 27 C and typical sheet
-resistance). At ss_100, with the high sheet resistance and tc1, Lg has 16.6 ohm instead of
-11.2 ohm. The hand calculation of the operating point and of Re(Zin) with M3's gate branch in
-shunt (review finding R1) is in designs/sky130.toml.
+The sizes are those of designs/sky130.toml, which the centring rewrites, together with the hand
+calculation of the operating point and of Re(Zin) with M3's gate branch in shunt (review finding
+R1). The spirals' inductance and resistance come from the project's model (modified Wheeler,
+met5 sheet resistance with its temperature coefficient and resistor corner).
 
 ## Layout
 
@@ -67,8 +63,9 @@ mirrored second half (M1a MB1 M1b, and M2a MB2 M2b above it). Each half is one g
 30 fingers whose end fingers are dummies on the same diffusion, with their gates tied to the
 neighbouring column (S in the M1 row, A in the M2 row). The replicas are three-finger devices
 whose outer fingers are dummies tied to the replica's own source or drain, so MB1's finger has the
-same neighbours and pitch as M1's. M3 is one row of 94 fingers, the two end fingers dummies on
-VDD, in its own n-well.
+same neighbours and pitch as M1's. M3 was one row of 94 fingers at this pass, the two end fingers dummies on
+VDD, in its own n-well. It is now cut into segments with n-tap columns between them
+(doc/sky130_centring.md).
 
 M1's gates are joined by a metal2 rail under the row, with via rows along the gate bars, and
 leave through a via array to metal4. M2's gates are joined on a metal3 rail above their row. The
@@ -98,8 +95,8 @@ layer, because Magic's rule check refuses a top-level metal4 wire over a plate i
 capacitor cell. Each spiral's substrate
 ring is strapped in metal1 and bridged in metal1 to its neighbours and to the core's guard ring.
 
-The LEF outline is 1187 um x 501 um, and `signoff run` gives an area of 0.595 mm² against the
-0.6 mm² goal (0.891 mm² before the pass).
+At commit e593077 the LEF outline was 1187 um x 501 um, and `signoff run` gave an area of
+0.595 mm² (0.891 mm² before the pass).
 
 ## What sign-off's LVS does with a drawn spiral
 
@@ -154,8 +151,9 @@ each on every build (tests/test_extraction.py holds a case of each, which must f
   `gates_on_contacts` moves each gate to the network node at its contact, so the bars, vias and
   exits are in series with the gate. `check_gates` fails when a gate sits on a labelled node.
 
-We take the capacitance from the plain extraction because Magic's extresist output books about
-twice as much for the same flat cell.
+We take the capacitance from the plain extraction because Magic's extresist output books more
+for the same flat cell. On the first layout it came to about twice as much, a comparison that was
+made once and is not kept as a run that can be repeated.
 
 ### The body network
 
@@ -177,19 +175,20 @@ network up to its contact, but the distributed resistance along the finger is no
 
 The figures were written by `python -m frontmatch.report` from the run
 `signoff run signoff/gps_lna_sky130.toml` (signoff 1.6c) in `.ci/run` on a clean clone of
-commit e593077. doc/results_sky130.md now holds the later run of doc/sky130_centring.md. The first layout's figures are from the same report at commit 1109a99.
+commit e593077. The first layout's figures are from the same report at commit 1109a99. The limits
+are those of signoff/gps_lna_sky130.limits.toml.
 
-| Figure | tt_27 | Worst corner | First layout, worst | Limit |
-|---|---|---|---|---|---|
-| S11 | -11.8 dB | -11.0 dB (ff_0) | -12.3 dB | at most -10 dB |
-| S21 | 11.1 dB | 9.61 dB (ff_100) | 6.94 dB | at least 12 dB |
-| S22 | -8.6 dB | -8.2 dB (ss_100) | -7.2 dB | goal: at most -11 dB |
-| S12 | -35.9 dB | -35.4 dB (ss_0) | -31.3 dB | goal: at most -30 dB |
-| NF | 2.85 dB | 3.92 dB (ss_100) | 4.83 dB | at most 4 dB (goal 1.5 dB) |
-| K minimum, 0.1 to 10 GHz | 5.02 | 4.49 (ss_0) | 5.11 | at least 1 |
-| largest delta | 0.955 | 0.958 (ss_100) | 0.958 | at most 1 |
-| supply current | 4.65 mA | 4.89 mA (ff_100) | 4.49 mA | at most 6 mA |
-| area | | 0.595 mm² | 0.891 mm² | goal: at most 0.6 mm² |
+| Figure | tt_27 | Worst corner | First layout, worst |
+|---|---|---|---|
+| S11 | -11.8 dB | -11.0 dB (ff_0) | -12.3 dB |
+| S21 | 11.1 dB | 9.61 dB (ff_100) | 6.94 dB |
+| S22 | -8.6 dB | -8.2 dB (ss_100) | -7.2 dB |
+| S12 | -35.9 dB | -35.4 dB (ss_0) | -31.3 dB |
+| NF | 2.85 dB | 3.92 dB (ss_100) | 4.83 dB |
+| K minimum, 0.1 to 10 GHz | 5.02 | 4.49 (ss_0) | 5.11 |
+| largest delta | 0.955 | 0.958 (ss_100) | 0.958 |
+| supply current | 4.65 mA | 4.89 mA (ff_100) | 4.49 mA |
+| area | | 0.595 mm² | 0.891 mm² |
 
 Over ten mismatch samples at tt_27 the supply current spreads from 4.13 to 4.97 mA, S21 from
 10.9 to 11.2 dB and NF from 2.82 to 2.89 dB. The supply current rose from 4.2 to 4.65 mA at
@@ -264,17 +263,11 @@ core for one kit. The bench issue must shorten the p1db form (at most five level
 compression point) before the benches go into CI.
 
 `.ci/run` on a clean clone of commit e593077 (tests, layout from source, the whole `signoff run`)
-took 125 s of wall time on the same machine and ended SIGNOFF OPEN. The layout itself takes about
-6 s of Magic (build/sky130/layout/times.json).
+took 125 s of wall time on the same machine and ended SIGNOFF OPEN. Each layout build writes the
+seconds of each of its Magic runs to build/sky130/layout/times.json.
 
-## Open items
+## Open items at commit e593077
 
-Each has a row in signoff/pending.
-
-- S21 at every corner (9.6 to 11.4 dB against 12 dB), and over mismatch.
-- The lvs item, for the reasons above.
-- IIP3 and P1dB: the twotone and p1db benches are not built. OUT sees about 147 ohm from the
-  port, above the 50 to 75 ohm of review finding R2, so P1dB is the row to watch.
-- The stretch goals missed: S22 (-8.2 dB against -11 dB), NF (3.9 dB against 1.5 dB) and S21
-  (9.6 dB against 14 dB).
-
+S21 missed 12 dB at every corner (9.6 to 11.4 dB), and was closed later (doc/sky130_centring.md).
+The lvs item stays open for the reasons above, and IIP3 and P1dB wait for the twotone and p1db
+benches. The open items of the project are the rows of signoff/pending.
