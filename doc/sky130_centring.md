@@ -40,17 +40,17 @@ finding R13). The schematic of commit e593077 (N = 56, passives centred for the 
 was at 13.4 dB at ff_100, but it was not centred for itself (S11 -7.4 to -8.0 dB). Centred on the
 schematic with N = 60, it reaches 16.3 dB at the worst corner.
 
-| Corner | e593077, as built | N = 60, centred on the schematic |
-|---|---|---|
-| tt_27 | 15.06 dB | 18.21 dB |
-| ss_0 | 15.45 dB | 18.55 dB |
-| ss_100 | 13.88 dB | 16.83 dB |
-| ff_0 | 14.91 dB | 18.20 dB |
-| ff_100 | 13.36 dB | 16.32 dB |
-| sf_0 | 15.40 dB | 18.59 dB |
-| sf_100 | 14.04 dB | 17.06 dB |
-| fs_0 | 15.45 dB | 18.66 dB |
-| fs_100 | 14.01 dB | 17.03 dB |
+| Corner | e593077, as built | N = 60, centred on the schematic | 9c86bce, as built | 4 um fingers, centred on the schematic |
+|---|---|---|---|---|
+| tt_27 | 15.06 dB | 18.21 dB | 16.74 dB | 18.24 dB |
+| ss_0 | 15.45 dB | 18.55 dB | 17.05 dB | 18.56 dB |
+| ss_100 | 13.88 dB | 16.83 dB | 15.49 dB | 16.91 dB |
+| ff_0 | 14.91 dB | 18.20 dB | 16.87 dB | 18.22 dB |
+| ff_100 | 13.36 dB | 16.32 dB | 15.69 dB | 17.00 dB |
+| sf_0 | 15.40 dB | 18.59 dB | 17.08 dB | 18.58 dB |
+| sf_100 | 14.04 dB | 17.06 dB | 15.76 dB | 17.19 dB |
+| fs_0 | 15.45 dB | 18.66 dB | 17.11 dB | 18.65 dB |
+| fs_100 | 14.01 dB | 17.03 dB | 15.72 dB | 17.16 dB |
 
 The first column is the schematic of e593077 simulated with the centring tool's decks at its own
 values. The second is `python -m frontmatch.centring --kit sky130 --once --netlist ...` on the
@@ -59,7 +59,13 @@ e593077 (24 batches), which does not
 write the design file. Its values were Lg 419 um, Ls 101 um, Ld 368 um across, C1 27.9 um,
 C3 12.8 um, Cex 2.2 um, Ct 4.6 um and Co 27.8 um square.
 
-So the circuit carries 4.3 dB above the 12 dB limit on the schematic. On the extraction the same
+The third column is the schematic of the final design (commit 9c86bce) at the values that the
+loop centred on the extraction, from `python -m frontmatch.centring --kit sky130 --measure
+--netlist build/sky130/gps_lna.spice`. It meets the 15 dB budget at every corner (15.49 dB at
+ss_100), with S11 of -8.9 to -9.9 dB, because those values match the extraction and not the
+schematic. The fourth is the 4 um variant centred on its own schematic (see Finger width below).
+
+So the circuit of e593077 carried 4.3 dB above the 12 dB limit on the schematic. On the extraction the same
 block keeps only about 11.4 dB at ff_100 (below), so the layout costs about 5 dB at the worst
 corner: about 1.2 dB of it in the extracted body sheets, which we do not trust, and the rest in
 wiring capacitance at OUT, G1 and S and in the remaining resistance.
@@ -94,7 +100,8 @@ build/signoff/gps_lna_sky130/spec/values.csv` on the sign-off run of e593077 rea
 the worst corner (ff_100) and a mismatch spread of 5.7 % (one sigma over the ten samples). Two
 sigma under the 6 mA limit is 5.39 mA, and at 0.0856 mA a finger the mirror allows 60 fingers
 (5.24 mA at the worst corner). M1 and M2 went from 56 to 60 fingers. The current is set by N and
-the DC wiring only, so it does not change with the centring passes.
+the DC resistance under M1's source, so the centring moves it only through Ls, whose trace is
+part of that resistance.
 
 After the second pass (4 um fingers) the same rule on the sign-off run of commit 9c86bce reads
 5.319 mA at the worst corner (ff_100 and ff_0) and 5.7 % sigma over the ten samples (4.59 to
@@ -138,12 +145,18 @@ eight variables.
 
 The next four runs came with the second pass (below). Each stopped after one pass.
 
-| Run | After | Search | Predicted at tt_27 | After the rebuild | Least S21 |
-|---|---|---|---|---|---|
-| fourth | PMOS taps, RFOUT in metal3 | 14 batches | 30.48 ohm, peak 1.3907 GHz | 30.47 ohm, 1.3910 GHz | 11.95 dB (ff_100) |
-| fifth | tank return in metal4 | 12 batches | 30.39 ohm, peak 1.3500 GHz | 30.40 ohm, 1.3500 GHz | 11.84 dB (ff_100) |
-| sixth | 4 um fingers | 13 batches | 30.26 ohm, peak 1.3500 GHz | 30.26 ohm, 1.3500 GHz | 12.24 dB (ss_100) |
-| seventh | sweep 1.0 to 2.2 GHz | 8 batches | 30.26 ohm, peak 1.3430 GHz | 30.26 ohm, 1.3429 GHz (0.00 ohm, 0.01 %) | 12.24 dB (ss_100) |
+| Run | After | Search | Predicted at tt_27 | After the rebuild | Least S21 | Supply current at ff_100 |
+|---|---|---|---|---|---|---|
+| fourth | PMOS taps, RFOUT in metal3 | 14 batches | 30.48 ohm, peak 1.3907 GHz | 30.47 ohm, 1.3910 GHz | 11.95 dB (ff_100) | 5.43 mA |
+| fifth | tank return in metal4 | 12 batches | 30.39 ohm, peak 1.3500 GHz | 30.40 ohm, 1.3500 GHz | 11.84 dB (ff_100) | 5.38 mA |
+| sixth | 4 um fingers | 13 batches | 30.26 ohm, peak 1.3500 GHz | 30.26 ohm, 1.3500 GHz | 12.24 dB (ss_100) | 5.32 mA |
+| seventh | sweep 1.0 to 2.2 GHz | 8 batches | 30.26 ohm, peak 1.3430 GHz | 30.26 ohm, 1.3429 GHz (0.00 ohm, 0.01 %) | 12.24 dB (ss_100) | 5.32 mA |
+
+The currents are those of the sp bench in `python -m frontmatch.losses --corner ff_100` on the
+rebuilt extraction, for the fourth run on the next build (the tank return added at the same
+values). The fifth run left Ls at 133 um across (123 um before the fourth), and the longer trace
+under M1's source lowered the current. The first three runs did not record the current after
+their rebuild.
 
 The fifth and sixth runs read their peaks on the lower edge of the old sweep, so their stop was
 not judged on a real peak. The sweep was widened and the loop made to fail on an edge, and the
