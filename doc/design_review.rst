@@ -175,7 +175,7 @@ pending entry that holds it.
      - minor
      - Each ring is strapped in metal1 with contacts, and bridged in metal1 to its neighbour and
        to the core's guard ring.
-     - The Magic DRC and the spiral connectivity check of ``front-match layout``. The ring is
+     - The DRC item of ``signoff run`` and the spiral connectivity check of ``front-match layout``. The ring is
        outside the stand-in extraction, so no simulated figure covers it.
    * - L5
      - Two resistor nodes of the extraction were both named VSS (the Ls ground terminal and the

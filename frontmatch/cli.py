@@ -10,12 +10,16 @@ from . import netlist, stamp
 from . import tables as tables_file
 from .paths import ROOT, build_dir
 
+# Commands not built yet, with the signoff/pending row that holds each
 NOT_BUILT = {
-    "size": "front-match:size:*",
+    "size": "front-match:size:{kit}",
     "bench": "front-match:bench:grid",
-    "mc": "front-match:mc:*",
-    "views": "front-match:views:*",
+    "mc": "front-match:mc:{kit}",
+    "views": "front-match:views:{kit}",
 }
+# Kits with a block to lay out and sign off. The others are held by their gps_lna_KIT:* row.
+BLOCKS = ("sky130",)
+BENCHES = ("sp", "noise", "twotone", "p1db", "stability")
 LAYOUT_TOOLS = ("magic", "ngspice", "netgen", "klayout")
 
 
@@ -38,17 +42,21 @@ def command_layout(arguments) -> int:
     from .checks import spiral_nets
 
     folder = build_dir(kit["name"])
+    print(f"netlists and bench decks into {folder}", flush=True)
     stamp.write(folder)
     netlist.write_all(kit, design, folder)
+    print("layout in Magic", flush=True)
     built = layout.build(design, kit, folder / "layout")
 
     # Own stand-in checks for what sign-off's LVS cannot see
     failed = []
+    print("own LVS in Netgen", flush=True)
     lvs = layout.own_lvs(folder / "layout", design, kit)
     print(f"own LVS with the spirals removed: {'match' if lvs['pass'] else 'FAIL'}"
           + ("" if lvs["pass"] else f" ({'; '.join(lvs['reasons'])}, see {lvs.get('log', 'no log')})"))
     if not lvs["pass"]:
         failed.append("own LVS")
+    print("spiral connectivity on the GDS", flush=True)
     found = spiral_nets.run(built["gds"], kit, design, folder / "layout" / "spiral_nets.json")
     errors = spiral_nets.failures(found)
     print("spiral connectivity: " + ("clean" if not errors else "FAIL: " + "; ".join(errors)))
@@ -109,45 +117,66 @@ def command_signoff(arguments) -> int:
     return subprocess.run(["signoff", "run", str(configuration.relative_to(ROOT))], cwd=ROOT).returncode
 
 
-def command_not_built(arguments) -> int:
-    kit_file.load(arguments.kit)
-    print(f"front-match {arguments.command}: not built yet (signoff/pending: {NOT_BUILT[arguments.command]})",
-          file=sys.stderr)
-    return 2
+def pending_row(command: str, kit: str) -> str | None:
+    if command in NOT_BUILT:
+        return NOT_BUILT[command].format(kit=kit)
+    if command in ("layout", "signoff") and kit not in BLOCKS:
+        return f"gps_lna_{kit}:*"
+    return None
 
 
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="front-match")
     commands = top.add_subparsers(dest="command", required=True)
-
-    layout = commands.add_parser("layout", help="netlists, bench decks, layout, LEF and own extraction")
-    layout.add_argument("--kit", required=True)
-    layout.add_argument("--design", type=Path, help="design file (default designs/KIT.toml)")
-    layout.set_defaults(handler=command_layout)
+    kit_help = "sky130 or sg13g2 (the PDK name ihp-sg13g2 is taken too)"
 
     tables = commands.add_parser("tables", help="gm/ID, fT and gds tables of the kit's devices")
-    tables.add_argument("--kit", required=True)
+    tables.add_argument("--kit", required=True, help=kit_help)
     tables.add_argument("--dev", help="comma-separated devices (default: every device of the kit's tables)")
     tables.add_argument("--corners", default="tt", help="comma-separated process corners (default tt)")
     tables.add_argument("--temps", default="27", help="comma-separated temperatures in C (default 27)")
     tables.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores given to us)")
     tables.set_defaults(handler=command_tables)
 
+    size = commands.add_parser("size", help="equation sizing (not built yet)")
+    size.add_argument("--kit", required=True, help=kit_help)
+    size.add_argument("--spec", type=Path, help="specification file, such as specs/gps_l1.toml")
+
+    bench = commands.add_parser("bench", help="benches over the corner grid (not built yet)")
+    bench.add_argument("--kit", required=True, help=kit_help)
+    bench.add_argument("--bench", help=f"comma-separated benches out of {','.join(BENCHES)}")
+    bench.add_argument("--corners", help="comma-separated process corners, or all")
+    bench.add_argument("--temps", help="comma-separated temperatures in C")
+
+    mc = commands.add_parser("mc", help="Monte Carlo over mismatch (not built yet)")
+    mc.add_argument("--kit", required=True, help=kit_help)
+    mc.add_argument("--runs", type=int, help="number of samples")
+    mc.add_argument("--seed", type=int, help="seed of the first sample")
+
+    layout = commands.add_parser("layout", help="netlists, bench decks, layout, LEF and own extraction")
+    layout.add_argument("--kit", required=True, help=kit_help)
+    layout.add_argument("--design", type=Path, help="design file (default designs/KIT.toml)")
+    layout.set_defaults(handler=command_layout)
+
     signoff = commands.add_parser("signoff", help="signoff run on signoff/gps_lna_KIT.toml")
-    signoff.add_argument("--kit", required=True)
+    signoff.add_argument("--kit", required=True, help=kit_help)
     signoff.set_defaults(handler=command_signoff)
 
-    for name in NOT_BUILT:
-        sub = commands.add_parser(name, help="not built yet")
-        sub.add_argument("--kit", required=True)
-        sub.add_argument("rest", nargs=argparse.REMAINDER)
-        sub.set_defaults(handler=command_not_built)
+    views = commands.add_parser("views", help="LEF, Verilog-A model, xschem symbol and datasheet (not built yet)")
+    views.add_argument("--kit", required=True, help=kit_help)
     return top
 
 
 def main(argv=None) -> int:
     arguments = parser().parse_args(argv)
     try:
+        # Every command works on the kit's own name from here on
+        arguments.kit = kit_file.load(arguments.kit)["name"]
+        row = pending_row(arguments.command, arguments.kit)
+        if row:
+            print(f"front-match {arguments.command}: not built yet on {arguments.kit} (signoff/pending: {row})",
+                  file=sys.stderr)
+            return 2
         return arguments.handler(arguments)
     except (UsageError, kit_file.KitError, design_file.DesignError, tables_file.TableError, ValueError,
             RuntimeError) as error:

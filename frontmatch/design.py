@@ -1,7 +1,9 @@
+import math
 import numbers
 import tomllib
 from pathlib import Path
 
+from . import spiral
 from .paths import ROOT
 
 MOS = ("M1", "MB1", "M2", "MB2", "M3")
@@ -26,72 +28,94 @@ def load(kit: dict, path: Path | None = None) -> dict:
         design = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: garbled TOML: {error}") from None
-    check(design, kit, str(path))
+    try:
+        check(design, kit)
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None
     return design
 
 
 def number(table: dict, key: str, where: str, low=None, integer=False) -> float:
+    """One positive number of a design table; `where` names the table (mos.M1) in the message."""
+    field = f"{where}.{key}" if where else key
     if key not in table:
-        raise DesignError(f"{where}: missing '{key}'")
+        raise DesignError(f"{where or 'design'}: missing '{key}'")
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise DesignError(f"{where}: '{key}' must be a number, got {value!r}")
+        raise DesignError(f"{field} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise DesignError(f"{field} must be finite, got {value!r}")
     if integer and value != int(value):
-        raise DesignError(f"{where}: '{key}' must be a whole number, got {value!r}")
+        raise DesignError(f"{field} must be a whole number, got {value!r}")
     if low is not None and value < low:
-        raise DesignError(f"{where}: '{key}' = {value} is below {low}")
+        raise DesignError(f"{field} = {value} is below {low}, the kit's minimum")
     if value <= 0:
-        raise DesignError(f"{where}: '{key}' must be positive, got {value!r}")
+        raise DesignError(f"{field} must be positive, got {value!r}")
     return value
 
 
-def section(design: dict, group: str, names: tuple, where: str) -> dict:
+def section(design: dict, group: str, names: tuple) -> dict:
     table = design.get(group)
     if not isinstance(table, dict):
-        raise DesignError(f"{where}: missing [{group}.*] tables")
+        raise DesignError(f"missing [{group}.*] tables")
     for name in names:
         if not isinstance(table.get(name), dict):
-            raise DesignError(f"{where}: missing [{group}.{name}]")
+            raise DesignError(f"missing [{group}.{name}]")
     extra = set(table) - set(names)
     if extra:
-        raise DesignError(f"{where}: unknown [{group}] entries {sorted(extra)}")
+        raise DesignError(f"unknown [{group}] entries {sorted(extra)}")
     return table
 
 
-def check(design: dict, kit: dict, where: str) -> None:
+def check(design: dict, kit: dict) -> None:
     if design.get("kit") != kit["name"]:
-        raise DesignError(f"{where}: kit is {design.get('kit')!r}, expected '{kit['name']}'")
+        raise DesignError(f"kit is {design.get('kit')!r}, expected '{kit['name']}'")
     if not isinstance(design.get("cell"), str) or not design["cell"].isidentifier():
-        raise DesignError(f"{where}: 'cell' must be a plain name")
-    number(design, "f0_hz", where)
-    number(design, "ibias_ua", where)
+        raise DesignError(f"cell must be a plain name, got {design.get('cell')!r}")
+    number(design, "f0_hz", "")
+    number(design, "ibias_ua", "")
 
     devices = kit["devices"]
-    for name, table in section(design, "mos", MOS, where).items():
-        at = f"{where} [mos.{name}]"
+    for name, table in section(design, "mos", MOS).items():
+        at = f"mos.{name}"
         if table.get("kind") not in ("nmos", "pmos"):
-            raise DesignError(f"{at}: 'kind' must be nmos or pmos")
+            raise DesignError(f"{at}.kind must be nmos or pmos, got {table.get('kind')!r}")
         number(table, "finger_width_um", at, low=devices.get("min_width_um", 0.42))
         number(table, "length_um", at, low=devices["min_length_um"])
         number(table, "fingers", at, integer=True)
 
-    for name, table in section(design, "cap", CAPS, where).items():
-        at = f"{where} [cap.{name}]"
+    for name, table in section(design, "cap", CAPS).items():
+        at = f"cap.{name}"
         side = devices.get("mim_max_side_um", 1e9)
         for key in ("width_um", "length_um"):
-            if number(table, key, at, low=devices.get("mim_min_side_um", 1.0)) > side:
-                raise DesignError(f"{at}: '{key}' above the kit's {side} um; use more units")
+            value = number(table, key, at, low=devices.get("mim_min_side_um", 1.0))
+            if value > side:
+                raise DesignError(f"{at}.{key} = {value} is above {side}, the kit's largest side; use more units")
         units = number(table, "units", at, integer=True)
         if "columns" in table and units % number(table, "columns", at, integer=True):
             raise DesignError(f"{at}: {units} units do not fill {table['columns']} columns")
 
-    for name, table in section(design, "res", RESISTORS, where).items():
-        at = f"{where} [res.{name}]"
-        number(table, "length_um", at)
-        number(table, "units", at, integer=True)
+    # finger counts that the rows can draw
+    mos = design["mos"]
+    for main in ("M1", "M2"):
+        if mos[main]["fingers"] % 4:
+            raise DesignError(f"mos.{main}.fingers = {mos[main]['fingers']}: the two halves need an even "
+                              f"number each, so a multiple of 4")
+    for replica in ("MB1", "MB2"):
+        if mos[replica]["fingers"] != 1:
+            raise DesignError(f"mos.{replica}.fingers = {mos[replica]['fingers']}: the replica is one finger")
+    if mos["M3"]["fingers"] % 2:
+        raise DesignError(f"mos.M3.fingers = {mos['M3']['fingers']}: the row needs an even number")
 
-    for name, table in section(design, "spiral", SPIRALS, where).items():
-        at = f"{where} [spiral.{name}]"
-        number(table, "turns", at, integer=True)
-        for key in ("width_um", "spacing_um", "outer_um"):
-            number(table, key, at)
+    for name, table in section(design, "res", RESISTORS).items():
+        at = f"res.{name}"
+        number(table, "length_um", at)
+        if number(table, "units", at, integer=True) != 1:
+            raise DesignError(f"{at}.units = {table['units']}: resistors of more than one unit are not laid out yet")
+
+    # spiral geometry and the kit's spiral rules, as the model and the layout read them
+    section(design, "spiral", SPIRALS)
+    try:
+        spiral.design_spirals(kit, design)
+    except ValueError as error:
+        raise DesignError(str(error)) from None

@@ -16,14 +16,28 @@ def available() -> list[str]:
     return sorted(path.stem for path in (ROOT / "kits").glob("*.toml"))
 
 
-def load(name: str) -> dict:
-    path = ROOT / "kits" / f"{name}.toml"
-    if not path.is_file():
-        raise KitError(f"unknown kit '{name}' (kits: {', '.join(available())})")
+def read(path: Path) -> dict:
     try:
-        kit = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path}: {error}") from None
+
+
+def resolve(name: str) -> str:
+    """The kit's own name for a name given on the command line, which may also be the PDK's
+    name that sign-off uses (ihp-sg13g2 for sg13g2)."""
+    if (ROOT / "kits" / f"{name}.toml").is_file():
+        return name
+    for stem in available():
+        if read(ROOT / "kits" / f"{stem}.toml").get("signoff_kit") == name:
+            return stem
+    raise KitError(f"unknown kit '{name}' (kits: {', '.join(available())})")
+
+
+def load(name: str) -> dict:
+    name = resolve(name)
+    path = ROOT / "kits" / f"{name}.toml"
+    kit = read(path)
 
     for key in ("name", "vdd", "models", "devices", "spiral"):
         if key not in kit:

@@ -1,7 +1,7 @@
 """Spiral inductor geometry and its lumped pi model (Mohan et al., modified Wheeler and current sheet)."""
 import math
 import numbers
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
@@ -19,11 +19,22 @@ SHEET_KEYS = {
 # Above this an outer diameter was almost certainly given in microns
 LARGEST_OUTER = 10e-3
 
+# Design file names of the geometry fields
+FIELDS = {"turns": "turns", "width": "width_um", "spacing": "spacing_um", "outer_diameter": "outer_um"}
+
+# Least inner opening, in spiral widths
+LEAST_OPENING_WIDTHS = 4
+
 
 def _finite(value, what: str) -> float:
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ValueError(f"spiral {what} must be a finite number, got {value!r}")
+        raise ValueError(f"{what} must be a finite number, got {value!r}")
     return value
+
+
+def _nanometres(metres: float) -> float:
+    # Rounded, so that 1.6 um given as 1.6e-6 m is not read as just under a 1.6 um rule
+    return round(metres * 1e9, 3)
 
 
 @dataclass(frozen=True)
@@ -33,20 +44,25 @@ class Spiral:
     spacing: float
     outer_diameter: float
     shape: str = "square"
+    name: str = field(default="spiral", compare=False)
 
     def __post_init__(self):
         if self.shape not in WHEELER:
-            raise ValueError(f"spiral shape must be one of {', '.join(WHEELER)}, got {self.shape!r}")
-        for name in ("turns", "width", "spacing", "outer_diameter"):
-            if _finite(getattr(self, name), name) <= 0:
-                raise ValueError(f"spiral {name} must be positive, got {getattr(self, name)!r}")
+            raise ValueError(f"{self.name}: shape must be one of {', '.join(WHEELER)}, got {self.shape!r}")
+        for attribute, key in FIELDS.items():
+            value = _finite(getattr(self, attribute), f"{self.name}.{key}")
+            if value <= 0:
+                shown = value if attribute == "turns" else value * 1e6
+                raise ValueError(f"{self.name}.{key} must be positive, got {shown:g}")
         if self.turns != int(self.turns):
-            raise ValueError(f"spiral turns must be a whole number (half turns are not drawn), got {self.turns!r}")
+            raise ValueError(f"{self.name}.turns must be a whole number (half turns are not drawn), "
+                             f"got {self.turns!r}")
         object.__setattr__(self, "turns", int(self.turns))
         if self.outer_diameter > LARGEST_OUTER:
-            raise ValueError(f"spiral outer diameter {self.outer_diameter!r} m is not on a chip; values are in metres")
+            raise ValueError(f"{self.name}: outer diameter {self.outer_diameter!r} m is not on a chip; "
+                             "values are in metres")
         if self.inner_diameter <= 0:
-            raise ValueError(f"spiral has no inner opening: {self.turns} turns of {self.width * 1e6:g} um at "
+            raise ValueError(f"{self.name} has no inner opening: {self.turns} turns of {self.width * 1e6:g} um at "
                              f"{self.spacing * 1e6:g} um spacing need more than {self.outer_diameter * 1e6:g} um")
 
     @property
@@ -66,34 +82,40 @@ class Spiral:
         return self.width + self.spacing
 
 
-def from_design(entry: dict, kit: dict) -> Spiral:
-    rules = kit["spiral"]
+def from_design(entry: dict, kit: dict, name: str = "spiral") -> Spiral:
+    """The spiral of one design entry (lengths in microns), held to the kit's rules."""
     values = {}
-    for key in ("turns", "width_um", "spacing_um", "outer_um"):
+    for key in FIELDS.values():
         if key not in entry:
-            raise ValueError(f"spiral entry lacks '{key}'")
-        values[key] = _finite(entry[key], key)
+            raise ValueError(f"{name}: missing '{key}'")
+        values[key] = _finite(entry[key], f"{name}.{key}")
     spiral = Spiral(values["turns"], values["width_um"] * 1e-6, values["spacing_um"] * 1e-6,
-                    values["outer_um"] * 1e-6, rules["shape"])
+                    values["outer_um"] * 1e-6, kit["spiral"]["shape"], name)
     check_rules(spiral, kit)
     return spiral
 
 
 def design_spirals(kit: dict, design: dict) -> dict[str, Spiral]:
-    return {name: from_design(entry, kit) for name, entry in design["spiral"].items()}
+    return {name: from_design(entry, kit, f"spiral.{name}") for name, entry in design["spiral"].items()}
 
 
 def check_rules(spiral: Spiral, kit: dict) -> None:
     rules = kit["spiral"]
     if spiral.shape != rules["shape"]:
-        raise ValueError(f"{kit['name']} spirals are {rules['shape']}, got {spiral.shape}")
-    # Compare in nanometres so that 1.6 um given as 1.6e-6 m is not rounded below the rule
-    if round(spiral.width * 1e9, 3) < round(rules["min_width_um"] * 1e3, 3):
-        raise ValueError(f"spiral width {spiral.width * 1e6:g} um is below the {rules['metal']} minimum "
-                         f"of {rules['min_width_um']} um")
-    if round(spiral.spacing * 1e9, 3) < round(rules["min_spacing_um"] * 1e3, 3):
-        raise ValueError(f"spiral spacing {spiral.spacing * 1e6:g} um is below the {rules['metal']} minimum "
-                         f"of {rules['min_spacing_um']} um")
+        raise ValueError(f"{spiral.name}: {kit['name']} spirals are {rules['shape']}, got {spiral.shape}")
+
+    for attribute, key in (("width", "min_width_um"), ("spacing", "min_spacing_um")):
+        value = getattr(spiral, attribute)
+        if _nanometres(value) < round(rules[key] * 1e3, 3):
+            raise ValueError(f"{spiral.name}.{FIELDS[attribute]} = {value * 1e6:g} um is below {rules[key]} um, "
+                             f"the {kit['name']} {rules['metal']} minimum")
+
+    # turns that fit
+    least = LEAST_OPENING_WIDTHS * spiral.width
+    if _nanometres(spiral.inner_diameter) < _nanometres(least):
+        raise ValueError(f"{spiral.name}: {spiral.turns} turns do not fit, they leave an opening of "
+                         f"{spiral.inner_diameter * 1e6:.3f} um inside {spiral.outer_diameter * 1e6:g} um, "
+                         f"under the {least * 1e6:g} um ({LEAST_OPENING_WIDTHS} widths) that the layout keeps")
 
 
 def wheeler_inductance(spiral: Spiral) -> float:

@@ -15,4 +15,4 @@ def sky130():
 
 @pytest.fixture(scope="session")
 def sg13g2():
-    return kit_file.load("ihp-sg13g2")
+    return kit_file.load("sg13g2")

@@ -4,9 +4,10 @@ from types import SimpleNamespace
 
 import pytest
 
+from frontmatch import spiral as model
 from frontmatch.layout import extraction, sky130
 from frontmatch.layout.geometry import Box, CellPlan
-from frontmatch.layout.spiral import Spiral
+from frontmatch.layout.spiral import SpiralCell
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -65,7 +66,7 @@ def test_script_renames_a_repeated_label_after_ext2sim():
 
 
 def fake_layout(plan: CellPlan) -> SimpleNamespace:
-    spiral = Spiral("Ls", "gps_lna_ls", 2, 10.0, 2.0, 171.0)
+    spiral = SpiralCell("Ls", "gps_lna_ls", model.Spiral(2, 10e-6, 2e-6, 171e-6))
     # origin put so that the terminals land at (-80.5, -42.1) and (-56.5, -42.1)
     return SimpleNamespace(top=plan, spirals={"Ls": spiral}, spiral_origins={"Ls": (0.0, -42.1 - spiral.pad_y)})
 

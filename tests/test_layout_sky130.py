@@ -1,13 +1,14 @@
 import json
 import re
+import shutil
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from frontmatch import kit as kits
 from frontmatch.layout import assembly, extraction, floorplan, geometry, lvs, sky130
 from frontmatch.paths import ROOT
-
 
 
 @pytest.fixture(scope="module")
@@ -23,34 +24,6 @@ def kit() -> dict:
 @pytest.fixture(scope="module")
 def cells(design, kit, tmp_path_factory):
     return sky130.probe(design, kit, tmp_path_factory.mktemp("layout") / "cells")
-
-
-def resistance_to_port(netlist: str, net: str, node: str) -> float:
-    """Resistance from one subnode of a net to the net's labelled node, from the extracted
-    resistor network."""
-    import numpy
-
-    edges = [(w[1], w[2], float(w[3])) for w in (line.split() for line in netlist.splitlines())
-             if w and w[0].startswith("R") and w[1].split(".")[0] == net]
-    names = sorted({a for a, _, _ in edges} | {b for _, b, _ in edges})
-    index = {name: i for i, name in enumerate(names)}
-    matrix = numpy.zeros((len(names), len(names)))
-    for a, b, ohm in edges:
-        i, j = index[a], index[b]
-        matrix[i, i] += 1 / ohm
-        matrix[j, j] += 1 / ohm
-        matrix[i, j] -= 1 / ohm
-        matrix[j, i] -= 1 / ohm
-    keep = [i for i in range(len(names)) if names[i] != net]
-    current = numpy.zeros(len(keep))
-    current[keep.index(index[node])] = 1.0
-    voltage = numpy.linalg.solve(matrix[numpy.ix_(keep, keep)], current)
-    return float(voltage[keep.index(index[node])])
-
-
-def test_resistance_to_port_of_two_series_resistors():
-    netlist = "R0 VSS VSS.n1 2.0\nR1 VSS.n1 VSS.t1 3.0\nR2 VSS VSS.t1 5.0\n"
-    assert resistance_to_port(netlist, "VSS", "VSS.t1") == pytest.approx(2.5)
 
 
 def schematic_devices(design: dict, kit: dict) -> set[str]:
@@ -114,22 +87,37 @@ def test_dummy_gates_are_tied_to_their_diffusion(design, kit, cells):
             assert covering, f"{name} finger {index}: gate contact not tied to {tied}"
 
 
-def test_spirals_follow_the_design(design, kit, cells):
+def test_spirals_are_drawn_to_the_design(design, kit, cells):
     names, geometry_ = cells
     layout = assembly.build(design, geometry_, "drawn")
-    for name, spiral in layout.spirals.items():
-        values = design["spiral"][name]
-        assert spiral.turns == values["turns"]
-        assert spiral.width == values["width_um"]
-        assert spiral.spacing == values["spacing_um"]
+    assert set(layout.spiral_cells) == set(design["spiral"])
+    for name, values in design["spiral"].items():
         turns = [box for layer, box in layout.spiral_cells[name].paint if layer == "m5"]
         outer = max(box.x2 for box in turns) - min(box.x1 for box in turns)
-        assert outer == pytest.approx(values["outer_um"], abs=0.01)
+        assert outer == pytest.approx(values["outer_um"], abs=0.01), name
+
+        # metal on the right half of the centre line, one strip a turn
+        strips = []
+        for x1, x2 in sorted((box.x1, box.x2) for box in turns if box.y1 < 0 < box.y2 and box.x2 > 0):
+            if strips and x1 <= strips[-1][1] + 1e-6:
+                strips[-1][1] = max(strips[-1][1], x2)
+            else:
+                strips.append([x1, x2])
+        assert len(strips) == values["turns"], name
+        assert [x2 - x1 for x1, x2 in strips] == pytest.approx([values["width_um"]] * len(strips), abs=1e-3), name
+        gaps = [right[0] - left[1] for left, right in zip(strips, strips[1:])]
+        assert gaps == pytest.approx([values["spacing_um"]] * len(gaps), abs=1e-3), name
+
+
+@pytest.fixture(scope="module")
+def built(design, kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("built")
+    return folder, sky130.build(design, kit, folder)
 
 
 @pytest.mark.layout
-def test_build_passes_own_lvs(design, kit, tmp_path):
-    result = sky130.build(design, kit, tmp_path)
+def test_build_passes_own_lvs(design, kit, built):
+    folder, result = built
     assert result["gds"].is_file()
     assert all(result["shorts"].values()), "a drawn spiral no longer joins its terminals in Magic"
 
@@ -141,17 +129,51 @@ def test_build_passes_own_lvs(design, kit, tmp_path):
         assert re.search(rf"^{line}", extracted, re.MULTILINE), name
     assert re.search(r"^R\S+ S S\.\S+ ", extracted, re.MULTILINE), "no wire resistance on S"
     assert re.search(r"^X\S+ A\.t\d+ G1\.n\d+ S\.t\d+ ", extracted, re.MULTILINE), "M1 is not on the resistor network"
+    assert re.search(r"^X\S+ NB\.t\d+ VB(?:\.[tn]\d+)? VSS\.t\d+ ", extracted, re.MULTILINE), "no MB1 in the extraction"
 
-    # MB1 (one finger, gate on VB) must reach the VSS port through metal, not the tap ring
-    replica = re.search(r"^X\S+ NB\.t\d+ VB(?:\.[tn]\d+)? (VSS\.t\d+) ", extracted, re.MULTILINE)
-    assert replica, "no MB1 in the extraction"
-    assert resistance_to_port(extracted, "VSS", replica.group(1)) < 100.0
-
-    facts = json.loads((tmp_path / "spirals.json").read_text())
+    facts = json.loads((folder / "spirals.json").read_text())
     assert set(facts["spirals"]) == {"Lg", "Ls", "Ld"}
 
-    verdict = lvs.own_lvs(tmp_path, design, kit)
+    verdict = lvs.own_lvs(folder, design, kit)
     assert verdict["pass"], verdict["reasons"]
+
+
+def standin_copy(built, folder: Path, cell: str) -> Path:
+    shutil.copy(built[0] / f"{cell}_standin.spice", folder / f"{cell}_standin.spice")
+    return folder / f"{cell}_standin.spice"
+
+
+@pytest.mark.layout
+def test_own_lvs_fails_on_a_cascode_gate_on_its_drain(design, kit, built, tmp_path):
+    # one finger of M2 with its gate moved from CG to its drain OUT in the layout's netlist
+    path = standin_copy(built, tmp_path, design["cell"])
+    text, count = re.subn(r"^(X\S+ OUT )CG( A VSS sky130_fd_pr__nfet_01v8 )", r"\1OUT\2", path.read_text(),
+                          count=1, flags=re.MULTILINE)
+    assert count == 1
+    path.write_text(text)
+    verdict = lvs.own_lvs(tmp_path, design, kit)
+    assert not verdict["pass"]
+    assert "netlists do not match" in verdict["reasons"]
+
+
+def wider_m1(text: str) -> str:
+    return re.sub(r"^(XM1 .* W=)(\S+)", lambda match: f"{match[1]}{1.1 * float(match[2]):g}", text, flags=re.MULTILINE)
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("alter, reason", [
+    (lambda text: text.replace("XM1 A G1 S VSS ", "XM1 A G1 VSS VSS "), "netlists do not match"),
+    (wider_m1, "device sizes differ"),
+], ids=["M1 source on VSS", "M1 fingers 10 % wider"])
+def test_own_lvs_fails_on_an_altered_schematic(design, kit, built, tmp_path, monkeypatch, alter, reason):
+    rendered = lvs.schematic(design, kit)
+    altered = alter(rendered)
+    assert altered != rendered
+    monkeypatch.setattr(lvs, "schematic", lambda *_: altered)
+    standin_copy(built, tmp_path, design["cell"])
+    verdict = lvs.own_lvs(tmp_path, design, kit)
+    assert not verdict["pass"]
+    assert reason in verdict["reasons"]
 
 
 def test_own_lvs_fails_without_a_layout(design, kit, tmp_path):

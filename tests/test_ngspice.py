@@ -25,7 +25,7 @@ def test_one_thread_a_run(tmp_path):
 
 
 def test_kit_start_up_file_comes_first(tmp_path):
-    kit = kit_file.load("ihp-sg13g2")
+    kit = kit_file.load("sg13g2")
     deck = "start-up file\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho threads = $num_threads\n.endc\n.end\n"
     assert ngspice.figures(ngspice.run(deck, tmp_path, kit=kit))["threads"] == 1
     text = (tmp_path / ".spiceinit").read_text()

@@ -1,3 +1,6 @@
+import json
+import subprocess
+
 import pytest
 
 from frontmatch import report, stamp
@@ -51,6 +54,92 @@ def test_empty_build_stamp_fails(tmp_path):
         stamp.read(tmp_path)
 
 
-def test_build_stamp_names_the_commit(tmp_path):
-    stamp.write(tmp_path)
-    assert stamp.read(tmp_path) == stamp.commit()
+def git(folder, *words) -> str:
+    command = ["git", "-C", str(folder), "-c", "user.name=front-match tests", "-c", "user.email=tests@localhost",
+               "-c", "commit.gpgsign=false", *words]
+    return subprocess.run(command, check=True, capture_output=True, text=True).stdout.strip()
+
+
+@pytest.fixture
+def checkout(tmp_path, monkeypatch):
+    folder = tmp_path / "checkout"
+    folder.mkdir()
+    git(folder, "init", "-q")
+    (folder / "design.toml").write_text("turns = 4\n")
+    git(folder, "add", "design.toml")
+    git(folder, "commit", "-q", "-m", "design")
+    monkeypatch.setattr(stamp, "ROOT", folder)
+    return folder
+
+
+def test_build_stamp_names_the_commit(checkout, tmp_path):
+    head = git(checkout, "rev-parse", "--short", "HEAD")
+    stamp.write(tmp_path / "build")
+    assert stamp.read(tmp_path / "build") == head
+
+    # an untracked file is not a change, an edited tracked one is
+    (checkout / "notes.txt").write_text("scratch\n")
+    stamp.write(tmp_path / "build")
+    assert stamp.read(tmp_path / "build") == head
+    (checkout / "design.toml").write_text("turns = 3\n")
+    stamp.write(tmp_path / "build")
+    assert stamp.read(tmp_path / "build") == f"{head} with uncommitted changes"
+
+
+def test_build_stamp_outside_a_checkout(tmp_path, monkeypatch):
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    monkeypatch.setattr(stamp, "ROOT", tmp_path)
+    stamp.write(tmp_path / "build")
+    assert stamp.read(tmp_path / "build") == "none (not a git checkout)"
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    run = tmp_path / "build" / "signoff" / "gps_lna_sky130"
+    (run / "spec").mkdir(parents=True)
+    (run / "report.json").write_text(json.dumps({"version": "1.0", "verdict": "OPEN"}))
+    (run / "spec" / "values.csv").write_text("\n".join([
+        "row,where,value,unit,netlist",
+        "s11_db,ss_100,-11.2,dB,extracted",
+        "s11_db,tt_27,-14.6,dB,extracted",
+        "s11_db,ss_0,-30.0,dB,schematic",
+        "idd_mc,tt_27 sample 1,5.31,mA,extracted",
+        "idd_mc,tt_27 sample 2,4.29,mA,extracted",
+    ]) + "\n")
+    (tmp_path / "build" / "sky130").mkdir()
+    (tmp_path / "build" / "sky130" / stamp.NAME).write_text("abc1234\n")
+    monkeypatch.setattr(report, "ROOT", tmp_path)
+    monkeypatch.setattr(report, "build_dir", lambda name: tmp_path / "build" / name)
+    return run
+
+
+def cells(text: str, row: str) -> list[str]:
+    (line,) = [line for line in text.splitlines() if line.startswith(f"| {row} |")]
+    return [cell.strip() for cell in line.split("|")[2:-1]]
+
+
+def test_report_puts_each_figure_in_its_corner(signoff_run, tmp_path):
+    out = tmp_path / "results.md"
+    assert report.main(["--name", "gps_lna_sky130", "--kit", "sky130", "--kit-label", "SKY130", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "verdict OPEN, build of commit abc1234" in text and "'extracted' netlist" in text
+    expected = [""] * len(report.CORNERS)
+    expected[report.CORNERS.index("tt_27")] = "-14.6"
+    expected[report.CORNERS.index("ss_100")] = "-11.2"
+    assert cells(text, "s11_db") == expected
+    assert cells(text, "s21_db") == [""] * len(report.CORNERS)
+    assert cells(text, "idd_mc") == ["2", "4.29", "5.31"]
+
+
+@pytest.mark.parametrize("damage", ["no report", "no verdict", "no build stamp"])
+def test_report_refuses_a_broken_run(signoff_run, tmp_path, damage, capsys):
+    if damage == "no report":
+        (signoff_run / "report.json").unlink()
+    elif damage == "no verdict":
+        (signoff_run / "report.json").write_text(json.dumps({"version": "1.0"}))
+    else:
+        (tmp_path / "build" / "sky130" / stamp.NAME).unlink()
+    out = tmp_path / "results.md"
+    assert report.main(["--name", "gps_lna_sky130", "--kit", "sky130", "--kit-label", "SKY130", "--out", str(out)]) == 2
+    assert not out.exists()
+    assert capsys.readouterr().err.startswith("report: ")

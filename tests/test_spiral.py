@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -6,7 +8,7 @@ from frontmatch import design as design_file
 from frontmatch import kit as kit_file
 from frontmatch import netlist, ngspice
 from frontmatch import spiral as model
-from frontmatch.layout import spiral as drawn_spiral
+from frontmatch.layout import floorplan
 
 HAND = model.Spiral(4, 10e-6, 2e-6, 250e-6)
 HAND_ENTRY = {"turns": 4, "width_um": 10.0, "spacing_um": 2.0, "outer_um": 250.0}
@@ -81,12 +83,13 @@ def test_centre_line_path(sky130, sg13g2, sky130_design):
         drawn = sum(math.dist(start, end) for start, end in zip(points, points[1:]))
         assert drawn == pytest.approx(model.centre_line_length(spiral), rel=1e-9)
 
-    # the layout generator draws the same square path, in microns
-    for name, entry in sky130_design["spiral"].items():
-        layout = drawn_spiral.Spiral(name, name, entry["turns"], entry["width_um"], entry["spacing_um"],
-                                     entry["outer_um"])
-        points = [(x * 1e6, y * 1e6) for x, y in model.centre_line(model.from_design(entry, sky130))]
-        assert points == [pytest.approx(point, abs=1e-9) for point in layout.path()]
+    # the layout draws the same square path, in microns, from the design's own spirals
+    cells = floorplan.spirals_from(sky130_design)
+    assert set(cells) == set(sky130_design["spiral"])
+    for name, cell in cells.items():
+        assert cell.spiral == model.from_design(sky130_design["spiral"][name], sky130)
+        points = [(x * 1e6, y * 1e6) for x, y in model.centre_line(cell.spiral)]
+        assert points == [pytest.approx(point, abs=1e-9) for point in cell.path()]
 
 
 def test_current_sheet_agrees(sky130, sg13g2, sky130_design):
@@ -97,11 +100,25 @@ def test_current_sheet_agrees(sky130, sg13g2, sky130_design):
         assert model.current_sheet_inductance(spiral) == pytest.approx(model.wheeler_inductance(spiral), rel=0.10)
 
 
-@pytest.mark.parametrize("name, magic", [("sky130", 6.32), ("ihp-sg13g2", 3.233)])
-def test_area_capacitance_matches_magic(name, magic):
+def magic_area_capacitance(path, layer: str) -> float:
+    """The first defaultareacap of a layer in a Magic technology file, in aF/um2 (the typical
+    extraction style comes first)."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["defaultareacap", layer]:
+            return float(words[-1])
+    raise AssertionError(f"no defaultareacap for {layer} in {path}")
+
+
+@pytest.mark.parametrize("name, tech, layer", [
+    ("sky130", "sky130A/libs.tech/magic/sky130A.tech", "allm5"),
+    ("sg13g2", "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech", "allm7"),
+])
+def test_area_capacitance_matches_magic(name, tech, layer):
     kit = kit_file.load(name)
-    spiral = model.from_design(HAND_ENTRY, kit)
+    magic = magic_area_capacitance(Path(kit_file.expand(f"$PDK_ROOT/{tech}")), layer)
     assert kit["spiral"]["magic_areacap_af_um2"] == magic
+    spiral = model.from_design(HAND_ENTRY, kit)
     assert model.capacitance(spiral, kit) == pytest.approx(magic * 1e-18 * model.metal_area(spiral) * 1e12, rel=0.10)
 
 
@@ -151,39 +168,66 @@ def test_sg13g2_hot_resistance(sg13g2, tmp_path, monkeypatch, corner, sheet):
     assert found["r0"] == pytest.approx(hand, rel=1e-4)
 
 
-def test_rendered_model(sky130, sky130_design):
-    text = netlist.spiral_models(sky130, sky130_design)
-    assert ".subckt inductor p1 p2 sub " in text
-    assert " m=" not in text.lower()
+def test_schematic_repeats_own_subcircuits_without_m(sky130, sky130_design):
+    own = set(re.findall(r"^\.subckt (\S+)", netlist.spiral_models(sky130, sky130_design), re.MULTILINE | re.IGNORECASE))
+    assert own == {"inductor"}
+    calls = [line.split() for line in netlist.schematic(sky130, sky130_design).splitlines()
+             if line.upper().startswith("X")]
+    spirals = [words for words in calls if own & set(words)]
+    assert sorted(words[0] for words in spirals) == ["XLd", "XLg", "XLs"]
+    for words in spirals:
+        assert not any(word.lower().startswith("m=") for word in words), " ".join(words)
 
 
 @pytest.mark.parametrize("change, message", [
     ({"turns": 10, "width_um": 14.0}, "no inner opening"),
-    ({"turns": 2.5}, "whole number"),
+    ({"turns": 2.5}, "spiral.Lg.turns must be a whole number"),
     ({"turns": True}, "finite number"),
-    ({"width_um": 0.0}, "positive"),
-    ({"spacing_um": -2.0}, "positive"),
-    ({"outer_um": "250"}, "finite number"),
+    ({"width_um": 0.0}, "spiral.Lg.width_um must be positive"),
+    ({"spacing_um": -2.0}, "positive, got -2"),
+    ({"outer_um": "250"}, "spiral.Lg.outer_um must be a finite number"),
     ({"width_um": None}, "finite number"),
     ({"width_um": math.nan}, "finite number"),
-    ({"width_um": 1.0}, "below the met5 minimum"),
-    ({"spacing_um": 1.2}, "below the met5 minimum"),
+    ({"outer_um": math.inf}, "finite number"),
 ])
 def test_garbled_geometry(sky130, change, message):
     with pytest.raises(ValueError, match=message):
-        model.from_design(dict(HAND_ENTRY, **change), sky130)
+        model.from_design(dict(HAND_ENTRY, **change), sky130, "spiral.Lg")
+
+
+# One 5 nm grid step under the met5 rule of 1.6 um fails and the rule itself passes
+@pytest.mark.parametrize("key", ["width_um", "spacing_um"])
+def test_met5_minimum(sky130, key):
+    with pytest.raises(ValueError) as error:
+        model.from_design(dict(HAND_ENTRY, **{key: 1.595}), sky130, "spiral.Lg")
+    assert str(error.value) == f"spiral.Lg.{key} = 1.595 um is below 1.6 um, the sky130 met5 minimum"
+    assert getattr(model.from_design(dict(HAND_ENTRY, **{key: 1.6}), sky130), key[:-3]) == pytest.approx(1.6e-6)
+
+
+def test_turns_that_fit(sky130):
+    # 4 turns of 10 um at 2 um: opening = d - 2 (4 x 10 + 3 x 2) = d - 92 um, at least 4 x 10 = 40 um
+    assert model.from_design(dict(HAND_ENTRY, outer_um=132.0), sky130).inner_diameter == pytest.approx(40e-6)
+    with pytest.raises(ValueError, match=r"spiral.Lg: 4 turns do not fit, they leave an opening of 39.995 um"):
+        model.from_design(dict(HAND_ENTRY, outer_um=131.995), sky130, "spiral.Lg")
 
 
 def test_garbled_calls(sky130, sg13g2):
-    with pytest.raises(ValueError, match="lacks 'outer_um'"):
-        model.from_design({"turns": 4, "width_um": 10.0, "spacing_um": 2.0}, sky130)
+    with pytest.raises(ValueError, match="spiral.Lg: missing 'outer_um'"):
+        model.from_design({"turns": 4, "width_um": 10.0, "spacing_um": 2.0}, sky130, "spiral.Lg")
     with pytest.raises(ValueError, match="metres"):
         model.Spiral(4, 10, 2, 250)
     with pytest.raises(ValueError, match="shape"):
         model.Spiral(4, 10e-6, 2e-6, 250e-6, "hexagon")
     with pytest.raises(ValueError, match="octagon"):
         model.check_rules(HAND, sg13g2)
-    with pytest.raises(ValueError, match="below the TopMetal2 minimum"):
+    with pytest.raises(ValueError, match="below 2.0 um, the sg13g2 TopMetal2 minimum"):
         model.from_design(dict(HAND_ENTRY, spacing_um=1.6), sg13g2)
     with pytest.raises(ValueError, match="unknown resistor corner"):
         model.resistance(HAND, sky130, corner="hot")
+
+
+def test_layout_refuses_what_the_design_check_refuses(sky130_design):
+    narrow = dict(sky130_design, spiral=dict(sky130_design["spiral"], Ld=dict(sky130_design["spiral"]["Ld"],
+                                                                                 width_um=1.595)))
+    with pytest.raises(ValueError, match=r"spiral.Ld.width_um = 1.595 um is below 1.6 um"):
+        floorplan.spirals_from(narrow)

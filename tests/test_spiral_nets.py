@@ -6,7 +6,8 @@ import pytest
 from frontmatch.checks import spiral_nets
 
 CASES = Path(__file__).parent / "cases" / "spiral_cases.klayout.py"
-DESIGN = {"cell": "gps_lna", "spiral": {"Lg": {"width_um": 2.0}}}
+# the geometry that spiral_cases.klayout.py draws
+DESIGN = {"cell": "gps_lna", "spiral": {"Lg": {"turns": 2, "width_um": 2.0, "spacing_um": 2.0, "outer_um": 40.0}}}
 
 
 def layout_case(name, folder):
@@ -25,6 +26,12 @@ def layout_case(name, folder):
     ("below", "via below the underpass"),
     ("touching", "spiral metal"),
     ("missing", "cell not in the layout"),
+    ("twice", "placed 2 times in the top cell"),
+    ("no_label", "no p2 label"),
+    ("via_on_turn", "a via on the turns or the underpass"),
+    ("via_on_underpass", "a via on the turns or the underpass"),
+    ("reach_inside", None),
+    ("reach_outside", "short to another net through spiral metal"),
 ])
 def test_spiral_case(case, words, sky130, tmp_path):
     found = spiral_nets.run(layout_case(case, tmp_path), sky130, DESIGN, tmp_path / "report.json")
@@ -38,6 +45,12 @@ def test_spiral_case(case, words, sky130, tmp_path):
 def test_missing_gds_fails(sky130, tmp_path):
     with pytest.raises(spiral_nets.CheckError, match="no layout"):
         spiral_nets.run(tmp_path / "absent.gds", sky130, DESIGN, tmp_path / "report.json")
+
+
+def test_design_under_the_rules_fails(sky130, tmp_path):
+    narrow = {"cell": "gps_lna", "spiral": {"Lg": dict(DESIGN["spiral"]["Lg"], width_um=1.595)}}
+    with pytest.raises(spiral_nets.CheckError, match=r"spiral.Lg.width_um = 1.595 um is below 1.6 um"):
+        spiral_nets.run(layout_case("clean", tmp_path), sky130, narrow, tmp_path / "report.json")
 
 
 def test_garbled_gds_fails(sky130, tmp_path):

@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .. import spiral as model
+
 SCRIPT = Path(__file__).with_name("spiral_nets.klayout.py")
 
 
@@ -20,10 +22,14 @@ def run(gds: Path, kit: dict, design: dict, report: Path) -> list[dict]:
     report.unlink(missing_ok=True)
     layers = kit["spiral"]["gds"]
     text = ";".join(f"{name}={value[0]}/{value[1]}" for name, value in layers.items())
-    cells = [f"{design['cell']}_{name.lower()}" for name in design["spiral"]]
+    try:
+        spirals = model.design_spirals(kit, design)
+    except ValueError as error:
+        raise CheckError(f"spiral check: {error}") from None
+    cells = [f"{design['cell']}_{name.lower()}" for name in spirals]
 
     # A terminal pad is the spiral width square around its label, and routes may touch only there
-    pads = [str(entry["width_um"] / 2) for entry in design["spiral"].values()]
+    pads = [f"{spiral.width * 1e6 / 2:.6f}" for spiral in spirals.values()]
     command = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"gds={gds}", "-rd", f"cells={','.join(cells)}", "-rd", f"pads={','.join(pads)}",
                "-rd", f"layers={text}", "-rd", f"report={report}"]
     result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)

@@ -1,4 +1,4 @@
 from .lvs import own_lvs
-from .sky130 import build, klayout_drc
+from .sky130 import build
 
-__all__ = ["build", "klayout_drc", "own_lvs"]
+__all__ = ["build", "own_lvs"]

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from . import devices, floorplan
 from .floorplan import CAP_NETS, PORTS, RES_NETS, STANDIN_PORTS
 from .geometry import Box, CellPlan, Instance, shorts
-from .spiral import Spiral, draw
+from .spiral import SpiralCell, draw
 
 PAD_GAP = 4.0
 PART_GAP = 6.0
@@ -45,7 +45,7 @@ class PlacedCap:
 @dataclass
 class Layout:
     top: CellPlan
-    spirals: dict[str, Spiral]
+    spirals: dict[str, SpiralCell]
     spiral_cells: dict[str, CellPlan]
     spiral_origins: dict[str, tuple[float, float]]
     guard_ring: Box

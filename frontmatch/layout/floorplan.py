@@ -1,8 +1,10 @@
 from dataclasses import dataclass, field
 
+from .. import kit as kits
+from .. import spiral as model
 from . import devices
 from .geometry import Box, CellPlan, Instance
-from .spiral import Spiral
+from .spiral import SpiralCell
 
 TRACK_LOW = 0.3
 BAR_HEIGHT = 0.44
@@ -483,11 +485,7 @@ def via_row(plan: CellPlan, via: str, box: Box, net: str) -> None:
     plan.add(via, Box(box.x1 + inset + 0.05, box.y1 + inset, box.x2 - inset - 0.05, box.y2 - inset), net)
 
 
-def spirals_from(design: dict) -> dict[str, Spiral]:
-    found = {}
-    for name in ("Lg", "Ls", "Ld"):
-        values = design["spiral"][name]
-        found[name] = Spiral(name, f"{design['cell']}_{name.lower()}", int(values["turns"]),
-                             float(values["width_um"]), float(values["spacing_um"]), float(values["outer_um"]),
-                             orient=ORIENTS[name])
-    return found
+def spirals_from(design: dict) -> dict[str, SpiralCell]:
+    spirals = model.design_spirals(kits.load(design["kit"]), design)
+    return {name: SpiralCell(name, f"{design['cell']}_{name.lower()}", spirals[name], ORIENTS[name])
+            for name in ("Lg", "Ls", "Ld")}

@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import jinja2
@@ -125,12 +124,3 @@ def spiral_shorts(path: Path) -> dict[str, bool]:
         elif line.lower().startswith(".subckt"):
             nodes.update(line.split()[2:])
     return {name: not (p1 in nodes and p2 in nodes) for name, (p1, p2) in STANDIN_PORTS.items()}
-
-
-def count_markers(report: Path) -> dict[str, int]:
-    counts: dict[str, int] = {}
-    root = ElementTree.parse(report).getroot()
-    for item in root.iter("item"):
-        category = item.findtext("category", "").strip("'")
-        counts[category] = counts.get(category, 0) + 1
-    return dict(sorted(counts.items()))

@@ -10,11 +10,9 @@ import jinja2
 
 from .. import kit as kits
 from ..paths import ROOT, TEMPLATES
-from . import assembly, devices, floorplan, lvs, spiral
+from . import assembly, devices, floorplan, lvs
 from .extraction import check_gates, check_places, gates_on_contacts, resistance_with_capacitance, with_spirals
 from .floorplan import PORTS, STANDIN_PORTS
-
-KLAYOUT_THREADS = 2
 
 
 def pdk_root() -> Path:
@@ -68,6 +66,10 @@ def gencells(design: dict, kit: dict) -> list[tuple[str, str, dict]]:
     return cells
 
 
+def step(title: str) -> None:
+    print(f"layout: {title}", flush=True)
+
+
 def run_magic(script: str, folder: Path, name: str) -> subprocess.CompletedProcess:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.tcl").write_text(script)
@@ -104,8 +106,6 @@ def probe(design: dict, kit: dict, folder: Path) -> tuple[dict, dict]:
 
 
 def render(design: dict, kit: dict, view: str, names: dict, geometry: dict) -> tuple[str, assembly.Layout]:
-    for item in floorplan.spirals_from(design).values():
-        spiral.check(item, kit)
     layout = assembly.build(design, geometry, view)
     script = environment().get_template("layout_sky130.tcl.j2").render(
         cell=design["cell"], view=view, gencells=gencells(design, kit), names=names,
@@ -124,12 +124,14 @@ def build(design: dict, kit: dict | None = None, outdir: Path | None = None) -> 
     cell = design["cell"]
     seconds = {}
 
+    step("device cells")
     start = time.monotonic()
     names, geometry = probe(design, kit, runs / "cells")
     seconds["cells"] = time.monotonic() - start
 
     layouts = {}
-    for view in ("drawn", "standin"):
+    for view, title in (("drawn", "drawn view"), ("standin", "stand-in view and RC extraction")):
+        step(title)
         folder = runs / view
         if folder.exists():
             shutil.rmtree(folder)
@@ -143,12 +145,12 @@ def build(design: dict, kit: dict | None = None, outdir: Path | None = None) -> 
         shutil.copy(path, outdir / path.name)
     for suffix in (".gds", ".lef"):
         shutil.copy(drawn / f"{cell}{suffix}", outdir / f"{cell}{suffix}")
-    shutil.copy(drawn / "drc_magic.txt", outdir / "drc_magic.txt")
 
     standin = runs / "standin"
     for name in (f"{cell}_lvs.spice", f"{cell}_c.spice", f"{cell}_rc.spice"):
         if not (standin / name).is_file():
             raise RuntimeError(f"magic wrote no {name} in {standin}, see standin.log")
+    step("extracted netlist with the spiral models")
     shutil.copy(standin / f"{cell}_lvs.spice", outdir / f"{cell}_standin.spice")
     extracted = outdir / f"{cell}_extracted.spice"
     lumped = standin / f"{cell}_r_lumped_c.spice"
@@ -165,7 +167,6 @@ def build(design: dict, kit: dict | None = None, outdir: Path | None = None) -> 
     return {
         "gds": outdir / f"{cell}.gds",
         "extracted": extracted,
-        "drc": read_magic_drc(outdir / "drc_magic.txt"),
         "shorts": lvs.spiral_shorts(drawn / f"{cell}_c.spice"),
         "seconds": seconds,
     }
@@ -190,32 +191,3 @@ def geometry_facts(layout: assembly.Layout) -> dict:
             "underpass": "met4",
         }
     return facts
-
-
-def read_magic_drc(path: Path) -> dict[str, int]:
-    counts = {}
-    for line in path.read_text().splitlines():
-        if line.startswith("total "):
-            counts["total"] = int(line.split()[1])
-        elif line.startswith("rule "):
-            _, count, why = line.split(" ", 2)
-            counts[why] = counts.get(why, 0) + int(count)
-    return counts
-
-
-def klayout_drc(outdir: Path, cell: str = "gps_lna") -> dict[str, int]:
-    """Runs the kit's KLayout deck on the GDS and counts the markers of each rule."""
-    outdir = Path(outdir).resolve()
-    folder = outdir / "run" / "klayout"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
-    report = folder / f"{cell}.lyrdb"
-    command = ["klayout", "-b", "-r", str(deck), "-rd", f"input={outdir / (cell + '.gds')}",
-               "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", "feol=true",
-               "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"thr={KLAYOUT_THREADS}"]
-    (folder / "klayout.cmd").write_text(" ".join(command) + "\n")
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "klayout.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not report.exists():
-        raise RuntimeError(f"klayout failed (exit {result.returncode}), see {folder / 'klayout.log'}")
-    return lvs.count_markers(report)

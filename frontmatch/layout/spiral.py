@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from .. import spiral as model
 from .geometry import Box, CellPlan
 
 KEEPOUT_UM = 20.0
@@ -8,16 +9,35 @@ TRANSFORMS = {"0": (1, 0, 0, 1), "90": (0, 1, -1, 0), "90h": (0, -1, -1, 0), "h"
 RING_GAP_UM = 4.0
 
 
-@dataclass
-class Spiral:
+def microns(metres: float) -> float:
+    # Rounded back to the design's own figure, so that 13.0 um stays 13.0 in the script and not 12.999999999999998
+    return round(metres * 1e6, 6)
+
+
+@dataclass(frozen=True)
+class SpiralCell:
+    """One spiral of the design as the layout places it: its cell, orientation and keep-out."""
     name: str
     cell: str
-    turns: int
-    width: float
-    spacing: float
-    outer: float
-    keepout: float = KEEPOUT_UM
+    spiral: model.Spiral
     orient: str = "0"
+    keepout: float = KEEPOUT_UM
+
+    @property
+    def turns(self) -> int:
+        return self.spiral.turns
+
+    @property
+    def width(self) -> float:
+        return microns(self.spiral.width)
+
+    @property
+    def spacing(self) -> float:
+        return microns(self.spiral.spacing)
+
+    @property
+    def outer(self) -> float:
+        return microns(self.spiral.outer_diameter)
 
     def placed(self, x: float, y: float) -> tuple[float, float]:
         """A point of the cell in the parent's frame, about the cell's origin."""
@@ -27,10 +47,6 @@ class Spiral:
     def half_side(self, ring: int) -> float:
         """Half side of the centre line of ring `ring`, counted from the outside."""
         return self.outer / 2 - self.width / 2 - ring * (self.width + self.spacing)
-
-    @property
-    def inner(self) -> float:
-        return self.outer - 2 * self.turns * (self.width + self.spacing) + 2 * self.spacing
 
     @property
     def ring_half(self) -> float:
@@ -57,15 +73,7 @@ class Spiral:
         return points
 
 
-def check(spiral: Spiral, kit: dict) -> None:
-    rules = kit["spiral"]
-    if spiral.width < rules["min_width_um"] or spiral.spacing < rules["min_spacing_um"]:
-        raise ValueError(f"{spiral.name}: width or spacing under the {rules['metal']} minimum")
-    if spiral.inner < 4 * spiral.width:
-        raise ValueError(f"{spiral.name}: {spiral.turns} turns leave an inner side of {spiral.inner:.1f} um")
-
-
-def draw(spiral: Spiral) -> CellPlan:
+def draw(spiral: SpiralCell) -> CellPlan:
     plan = CellPlan(spiral.cell)
     w = spiral.width
     p1, p2 = spiral.terminals["p1"], spiral.terminals["p2"]

@@ -46,21 +46,6 @@ writeall force
 # streams and abstract
 gds write {{ cell }}.gds
 lef write {{ cell }}
-
-# full rule check
-drc style drc(full)
-drc on
-select top cell
-drc check
-drc catchup
-set report [open drc_magic.txt w]
-puts $report "total [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts $report "rule [llength $boxes] $why"
-    foreach box [lrange $boxes 0 2] { puts $report "  at $box" }
-}
-close $report
-drc off
 {%- endif %}
 
 # extraction

@@ -34,10 +34,13 @@ if case != "missing":
         box(spiral, via, -end - 0.4, end - 0.4, -end + 0.4, end + 0.4)
     box(spiral, via, -end - 0.4, pad_y - 0.4, -end + 0.4, pad_y + 0.4)
     spiral.shapes(label).insert(pya.DText("p1", -half(0), pad_y))
-    spiral.shapes(label).insert(pya.DText("p2", -end, pad_y))
+    if case != "no_label":
+        spiral.shapes(label).insert(pya.DText("p2", -end, pad_y))
     if case == "bridge":
         box(spiral, metal, half(1), -2, half(0), 2)
     top.insert(pya.DCellInstArray(spiral.cell_index(), pya.DTrans(100.0, 50.0)))
+    if case == "twice":
+        top.insert(pya.DCellInstArray(spiral.cell_index(), pya.DTrans(300.0, 50.0)))
 
 # routes to both pads from the top cell, as the real layout has them
 box(top, metal, 100 - half(0) - 1, 50 + pad_y, 100 - half(0) + 1, 50 + pad_y + 20)
@@ -48,5 +51,15 @@ if case == "below":
     box(top, below, 100 - end - 0.4, 50 + 14, 100 - end + 0.4, 50 + 14.8)
 if case == "touching":
     box(top, metal, 100 + half(0), 50 - 3, 100 + half(0) + 10, 50 + 3)
+if case == "via_on_turn":
+    box(top, via, 100 + half(0) - 0.4, 50 - 0.4, 100 + half(0) + 0.4, 50 + 0.4)
+if case == "via_on_underpass":
+    box(top, via, 100 - end - 0.4, 50 + 12.5, 100 - end + 0.4, 50 + 13.3)
+
+# A stub from the left onto the p1 lead: its lower edge 10 nm inside the pad (the pad is the spiral
+# width square around the label), or 10 nm below it on the lead
+if case in ("reach_inside", "reach_outside"):
+    edge = pad_y - WIDTH / 2 + (0.01 if case == "reach_inside" else -0.01)
+    box(top, metal, 100 - half(0) - 1 - 5, 50 + edge, 100 - half(0) - 1, 50 + edge + 0.5)
 
 layout.write(out)

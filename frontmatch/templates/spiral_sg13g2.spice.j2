@@ -1,5 +1,5 @@
 * Spiral inductor model on {{ kit.name }}: lumped pi model on {{ kit.spiral.metal }}
-* Rendered by front-match from frontmatch/templates/spiral_ihp-sg13g2.spice.j2; do not edit.
+* Rendered by front-match from frontmatch/templates/spiral_sg13g2.spice.j2; do not edit.
 {%- set metal = kit.spiral %}
 {%- set key = metal.corner_parameter %}
 {%- set low, typ, high = metal.corner_parameter_low, metal.corner_parameter_typ, metal.corner_parameter_high %}

@@ -8,15 +8,39 @@ On a fresh machine with the tools below, from a clone of this repository:
 
 | Purpose | Command |
 |---|---|
+| Virtual environment in `.venv` with the package and its Python packages | `make setup` |
 | Main job on SKY130: gm/ID tables, netlists, bench decks, layout, own extraction and sign-off | `make` |
 | Tests | `make test` |
 
-Both set up a virtual environment in `.venv` with the Python packages first. The command line itself is `front-match`:
+`make` and `make test` run `make setup` first. The command line `front-match` is installed into `.venv/bin` only, so outside the environment the shell does not find it. Either call it by its path or activate the environment first:
 
 ```
-front-match tables --kit sky130 --dev nfet_01v8,pfet_01v8
+.venv/bin/front-match tables --kit sky130 --dev nfet_01v8,pfet_01v8
+
+source .venv/bin/activate
 front-match layout --kit sky130 && front-match signoff --kit sky130
 ```
+
+Each kit has one name, which `--kit` takes and which names its files: kits/NAME.toml, designs/NAME.toml, build/NAME/, signoff/gps_lna_NAME.toml and the rows of signoff/pending.
+
+| Kit | Name | PDK under `$PDK_ROOT` |
+|---|---|---|
+| SKY130 | `sky130` | sky130A |
+| IHP SG13G2 | `sg13g2` | ihp-sg13g2 |
+
+`--kit ihp-sg13g2` is taken as `sg13g2` too, because the PDK and the sign-off limits file use that name.
+
+| Command | Options | Built |
+|---|---|---|
+| `tables` | `--kit`, `--dev`, `--corners`, `--temps`, `--jobs` | yes |
+| `size` | `--kit`, `--spec` | no (front-match:size:KIT) |
+| `bench` | `--kit`, `--bench`, `--corners`, `--temps` | no (front-match:bench:grid) |
+| `mc` | `--kit`, `--runs`, `--seed` | no (front-match:mc:KIT) |
+| `layout` | `--kit`, `--design` | on sky130 (sg13g2: gps_lna_sg13g2:*) |
+| `signoff` | `--kit` | on sky130 (sg13g2: gps_lna_sg13g2:*) |
+| `views` | `--kit` | no (front-match:views:KIT) |
+
+A command that is not built yet still takes its options, but it writes nothing, names its row of signoff/pending and exits 2.
 
 `front-match tables` sweeps each device in ngspice and writes build/KIT/tables/DEVICE.csv with ID, gm, gds, Cgg, gm/ID, ID/W, fT = gm/(2 pi Cgg) and gm/gds, and a plot beside it. It sweeps Vgs from 0 to VDD in 10 mV steps at four values of Vds and four lengths (kits/KIT.toml, section tables), at tt and 27 C unless `--corners` and `--temps` ask for more, and runs one ngspice process a core. Cgg comes from the gate current of a 1 MHz AC run at every point, because the models' own cgg operating-point value reads far below it. Each table is then checked at one bias point (shortest length, Vds = VDD/2, gm/ID near 12 S/A) against a second simulation, and the command exits 1 if a figure misses by more than 10 %. `size` reads the tables through `frontmatch.tables.Table`, which interpolates in length, Vds and gm/ID and refuses a point outside the table.
 
@@ -24,16 +48,18 @@ front-match layout --kit sky130 && front-match signoff --kit sky130
 
 `python -m frontmatch.centring --kit sky130` centres the spirals and the tuning capacitors on the RC extraction: it searches on the extraction, writes the values into designs/sky130.toml, rebuilds the layout and repeats until the rebuild no longer moves Re(Zin) or the S21 peak, and fails after three passes or when the S21 peak lies at the edge of its sweep (1.0 to 2.2 GHz). `--once --netlist PATH` searches once on any netlist (the schematic, for example) without writing, `--measure [--netlist PATH]` only simulates the design file's values at the nine corners and prints them, and `--mirror VALUES_CSV` derives M1's finger count from a sign-off run's supply currents.
 
-`front-match signoff --kit KIT` runs `signoff run signoff/gps_lna_KIT.toml` and returns its exit code. The commands `size`, `bench`, `mc` and `views` are not built yet and say so (see signoff/pending).
+`front-match layout --kit sky130` writes the schematic netlist and the bench decks into build/sky130/, builds the layout in Magic into build/sky130/layout/, and runs the project's own LVS in Netgen and the spiral connectivity check on the GDS. It prints each step as it starts, and exits 1 when either check fails.
+
+`front-match signoff --kit KIT` runs `signoff run signoff/gps_lna_KIT.toml` and returns its exit code.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
-| Magic | layout, DRC, extraction, LEF |
+| Magic | layout, extraction, LEF |
 | Netgen | LVS of the project's stand-in |
-| KLayout | the kit's DRC deck |
+| KLayout | spiral connectivity check on the GDS |
 | OpenVAF | the Verilog-A view (not built yet) |
 | `signoff` | the project's sign-off command, installed on the machine |
 
@@ -51,5 +77,5 @@ The block is signed off by `signoff run`, which runs the kit's DRC and LVS, extr
 | kits/ | one file a kit: devices, model library, supply, spiral metal |
 | designs/ | the sized design of each kit |
 | signoff/ | sign-off configurations, the copied limits files and the pending list |
-| tests/ | pytest files, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere) |
+| tests/ | pytest files, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere, created with the first such file, none yet) |
 | doc/ | design notes, the design review table, results and costs |

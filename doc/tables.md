@@ -34,7 +34,7 @@ The table values come from `lookup` on the tables of the run below.
 
 `tables` checks every table at one bias point against a second ngspice run of the same finger: the shortest length, Vds = VDD/2 and the row nearest gm/ID = 12 S/A. gm is compared with the central difference of ID in the table, gds with a 10 mV step of Vds, and fT with the frequency where the short-circuit current gain |h21| falls to one. Each must agree within 10 %, and the command exits 1 otherwise. Beside the raw crossing, the check also compares fT with the crossing brought back to gm/(2 pi Cgg), within 3 %. |h21| = |gm - jwCdg| / (wCgg) reaches one at gm / (2 pi sqrt(Cgg^2 - Cdg^2)), so the raw crossing sits above the table's fT by 1/sqrt(1 - (Cdg/Cgg)^2). The same run gives Cgg and Cdg at 1 MHz for that.
 
-These are the results of `front-match tables --kit sky130 --dev nfet_01v8,pfet_01v8` and `front-match tables --kit ihp-sg13g2 --dev sg13_lv_nmos,sg13_lv_pmos` at commit e334189, tt at 27 C.
+These are the results of `front-match tables --kit sky130 --dev nfet_01v8,pfet_01v8` and `front-match tables --kit ihp-sg13g2 --dev sg13_lv_nmos,sg13_lv_pmos` at commit e334189 (the kit is named sg13g2 since the command-line repairs, and `--kit ihp-sg13g2` still reads it), tt at 27 C.
 
 | Device | Vgs | gm | fT against the crossing | fT against the crossing without Cdg | gds |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ These are the results of `front-match tables --kit sky130 --dev nfet_01v8,pfet_0
 | sg13_lv_nmos | 0.54 V | -0.1 % | -10.9 %, missed | +0.9 % | -0.1 % |
 | sg13_lv_pmos | 0.53 V | -0.0 % | -10.1 %, missed | +0.0 % | -0.0 % |
 
-On SG13G2 the fT check misses its 10 % by 0.9 and 0.1 points. The second run gives Cdg at 0.47 of Cgg for sg13_lv_nmos there, and with that feed-through taken out the two figures agree within 1 %. So the table holds gm/(2 pi Cgg) as intended, and the miss is the difference between the two definitions of fT. The check point (gm/ID = 12) was set before the first run and is kept. The miss stands in signoff/pending (front-match:tables:sg13g2) and as a strict xfail in tests/test_tables.py, and `front-match tables --kit ihp-sg13g2` exits 1 for it.
+On SG13G2 the fT check misses its 10 % by 0.9 and 0.1 points. The second run gives Cdg at 0.47 of Cgg for sg13_lv_nmos there, and with that feed-through taken out the two figures agree within 1 %. So the table holds gm/(2 pi Cgg) as intended, and the miss is the difference between the two definitions of fT. The check point (gm/ID = 12) was set before the first run and is kept. The miss stands in signoff/pending (front-match:tables:sg13g2) and as a strict xfail in tests/test_tables.py, and `front-match tables --kit sg13g2` exits 1 for it.
 
 ## Run time
 
