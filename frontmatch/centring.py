@@ -260,7 +260,7 @@ def limits_of(design: dict, kit: dict) -> dict[str, tuple[float, float]]:
     found = {}
     for group, name, key in VARIABLES:
         if group == "cap":
-            found[name_of((group, name, key))] = (devices.get("mim_min_side_um", 2.0), devices.get("mim_max_side_um", 30.0))
+            found[name_of((group, name, key))] = (devices["mim_min_side_um"], devices["mim_max_side_um"])
         else:
             entry = design["spiral"][name]
             ring = float(entry["width_um"]) + float(entry["spacing_um"])

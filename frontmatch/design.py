@@ -76,19 +76,23 @@ def check(design: dict, kit: dict) -> None:
     number(design, "ibias_ua", "")
 
     devices = kit["devices"]
+    missing = [key for key in ("min_width_um", "min_length_um", "mim_min_side_um", "mim_max_side_um")
+               if key not in devices]
+    if missing:
+        raise DesignError(f"kits/{kit['name']}.toml gives no {', '.join(missing)} under [devices]")
     for name, table in section(design, "mos", MOS).items():
         at = f"mos.{name}"
         if table.get("kind") not in ("nmos", "pmos"):
             raise DesignError(f"{at}.kind must be nmos or pmos, got {table.get('kind')!r}")
-        number(table, "finger_width_um", at, low=devices.get("min_width_um", 0.42))
+        number(table, "finger_width_um", at, low=devices["min_width_um"])
         number(table, "length_um", at, low=devices["min_length_um"])
         number(table, "fingers", at, integer=True)
 
     for name, table in section(design, "cap", CAPS).items():
         at = f"cap.{name}"
-        side = devices.get("mim_max_side_um", 1e9)
+        side = devices["mim_max_side_um"]
         for key in ("width_um", "length_um"):
-            value = number(table, key, at, low=devices.get("mim_min_side_um", 1.0))
+            value = number(table, key, at, low=devices["mim_min_side_um"])
             if value > side:
                 raise DesignError(f"{at}.{key} = {value} is above {side}, the kit's largest side; use more units")
         units = number(table, "units", at, integer=True)

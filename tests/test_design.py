@@ -54,7 +54,7 @@ def test_committed_design_loads(sky130, committed):
 @pytest.mark.parametrize("where, bad, good, message", [
     ("mos.M1.length_um", 0.149, 0.15, "mos.M1.length_um = 0.149 is below 0.15, the kit's minimum"),
     ("mos.M3.finger_width_um", 0.419, 0.42, "mos.M3.finger_width_um = 0.419 is below 0.42, the kit's minimum"),
-    ("cap.Ct.width_um", 0.999, 1.0, "cap.Ct.width_um = 0.999 is below 1.0, the kit's minimum"),
+    ("cap.Ct.width_um", 1.999, 2.0, "cap.Ct.width_um = 1.999 is below 2.0, the kit's minimum"),
     ("cap.C1.length_um", 30.001, 30.0, "cap.C1.length_um = 30.001 is above 30.0, the kit's largest side"),
     ("spiral.Lg.width_um", 1.595, 1.6, "spiral.Lg.width_um = 1.595 um is below 1.6 um, the sky130 met5 minimum"),
     ("spiral.Ld.spacing_um", 1.595, 1.6,
@@ -139,3 +139,10 @@ def test_layout_of_a_bad_spiral_writes_nothing(monkeypatch, tmp_path, capsys):
     assert cli.main(["layout", "--kit", "sky130", "--design", str(CASES / "design_spiral_width.toml")]) == 2
     assert "spiral.Lg.width_um = 1.595 um is below 1.6 um, the sky130 met5 minimum" in capsys.readouterr().err
     assert snapshot(tmp_path) == before
+
+
+def test_kit_without_a_size_limit_fails(sky130, committed):
+    kit = copy.deepcopy(sky130)
+    del kit["devices"]["mim_min_side_um"]
+    with pytest.raises(design_file.DesignError, match="gives no mim_min_side_um under"):
+        design_file.check(committed, kit)

@@ -135,3 +135,21 @@ def test_gate_off_the_resistor_network_fails():
 def test_gate_check_refuses_a_garbled_netlist(text, message):
     with pytest.raises(RuntimeError, match=message):
         extraction.check_gates(text)
+
+
+def test_resistance_to_label_against_a_hand_calculation():
+    # 2 ohm then 3 ohm in series, 5 ohm beside them: 5 || 5 = 2.5 ohm
+    netlist = "R0 VSS VSS.n1 2.0\nR1 VSS.n1 VSS.t1 3.0\nR2 VSS VSS.t1 5.0\nR3 A A.t1 7.0\n"
+    assert extraction.resistance_to_label(netlist, "VSS", "VSS.t1") == pytest.approx(2.5)
+    assert extraction.resistance_to_label(netlist, "VSS", "VSS.n1") == pytest.approx(2.0 * 8.0 / 10.0)
+
+
+@pytest.mark.parametrize("netlist, node, message", [
+    ("R0 VSS VSS.n1 2.0\n", "VSS.t9", "touches VSS.t9"),
+    ("R0 VSS.n2 VSS.n1 2.0\nR1 VSS.n3 VSS.t1 1.0\n", "VSS.t1", "touches VSS\\b"),
+    ("R0 VSS VSS.n1 2.0\nR1 VSS.n2 VSS.t1 1.0\n", "VSS.t1", "no path"),
+    ("R0 VSS VSS.t1 0\n", "VSS.t1", "of 0.0 ohm"),
+])
+def test_resistance_to_label_refuses_a_broken_network(netlist, node, message):
+    with pytest.raises(ValueError, match=message):
+        extraction.resistance_to_label(netlist, "VSS", node)

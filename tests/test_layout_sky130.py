@@ -129,7 +129,10 @@ def test_build_passes_own_lvs(design, kit, built):
         assert re.search(rf"^{line}", extracted, re.MULTILINE), name
     assert re.search(r"^R\S+ S S\.\S+ ", extracted, re.MULTILINE), "no wire resistance on S"
     assert re.search(r"^X\S+ A\.t\d+ G1\.n\d+ S\.t\d+ ", extracted, re.MULTILINE), "M1 is not on the resistor network"
-    assert re.search(r"^X\S+ NB\.t\d+ VB(?:\.[tn]\d+)? VSS\.t\d+ ", extracted, re.MULTILINE), "no MB1 in the extraction"
+    # MB1 (one finger, gate on VB) must reach the VSS port through metal, not the tap ring
+    replica = re.search(r"^X\S+ NB\.t\d+ VB(?:\.[tn]\d+)? (VSS\.t\d+) ", extracted, re.MULTILINE)
+    assert replica, "no MB1 in the extraction"
+    assert extraction.resistance_to_label(extracted, "VSS", replica.group(1)) < 100.0
 
     facts = json.loads((folder / "spirals.json").read_text())
     assert set(facts["spirals"]) == {"Lg", "Ls", "Ld"}

@@ -265,3 +265,38 @@ def merge_parallel(lines: list[str]) -> str:
             words.append(f"m={count:g}")
         devices_.append(" ".join(words))
     return "\n".join(devices_ + others)
+
+
+def resistance_to_label(text: str, net: str, node: str) -> float:
+    """Resistance from one subnode of a net to the net's labelled node, through the net's own
+    extracted resistors."""
+    import numpy
+
+    edges = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][:1] in "Rr" and len(words) >= 4 and words[1].split(".")[0] == net \
+                and words[2].split(".")[0] == net:
+            edges.append((words[1], words[2], float(words[3])))
+    names = sorted({a for a, _, _ in edges} | {b for _, b, _ in edges})
+    for wanted in (net, node):
+        if wanted not in names:
+            raise ValueError(f"no resistor of net {net} touches {wanted}")
+    index = {name: i for i, name in enumerate(names)}
+    matrix = numpy.zeros((len(names), len(names)))
+    for a, b, ohm in edges:
+        if ohm <= 0:
+            raise ValueError(f"resistor {a} {b} of {ohm} ohm")
+        i, j = index[a], index[b]
+        matrix[i, i] += 1 / ohm
+        matrix[j, j] += 1 / ohm
+        matrix[i, j] -= 1 / ohm
+        matrix[j, i] -= 1 / ohm
+    keep = [i for i in range(len(names)) if names[i] != net]
+    current = numpy.zeros(len(keep))
+    current[keep.index(index[node])] = 1.0
+    try:
+        voltage = numpy.linalg.solve(matrix[numpy.ix_(keep, keep)], current)
+    except numpy.linalg.LinAlgError:
+        raise ValueError(f"{node} has no path to {net} through its resistors") from None
+    return float(voltage[keep.index(index[node])])

@@ -140,7 +140,10 @@ def build(design: dict, kit: dict | None = None, outdir: Path | None = None) -> 
         run_magic(script, folder, view)
         seconds[view] = time.monotonic() - start
 
+    # cells of an earlier build go first, since a generated cell's name changes with its size
     drawn = runs / "drawn"
+    for path in outdir.glob("*.mag"):
+        path.unlink()
     for path in drawn.glob("*.mag"):
         shutil.copy(path, outdir / path.name)
     for suffix in (".gds", ".lef"):
