@@ -31,26 +31,11 @@ def changed(design: dict, where: str, value) -> dict:
     return result
 
 
-@pytest.mark.parametrize("where, bad, good, message", [
-    ("mos.M1.fingers", 62, 64, "mos.M1.fingers = 62: the two halves need an even number each"),
-    ("mos.M2.fingers", 58, 56, "mos.M2.fingers = 58: the two halves need an even number each"),
-    ("mos.MB1.fingers", 2, 1, "mos.MB1.fingers = 2: the replica is one finger"),
-    ("mos.MB2.fingers", 2, 1, "mos.MB2.fingers = 2: the replica is one finger"),
-    ("mos.M3.fingers", 91, 90, "mos.M3.fingers = 91: the row needs an even number"),
-    ("res.Rf.units", 2, 1, "res.Rf.units = 2: resistors of more than one unit are not laid out yet"),
-])
-def test_counts_the_layout_cannot_draw(sky130, committed, where, bad, good, message):
-    with pytest.raises(design_file.DesignError) as error:
-        design_file.check(changed(committed, where, bad), sky130)
-    assert str(error.value).startswith(message)
-    design_file.check(changed(committed, where, good), sky130)
-
-
 def test_committed_design_loads(sky130, committed):
     assert design_file.load(sky130) == committed
 
 
-# Each limit of the kit: a value just past it fails, naming the field, and the limit itself passes
+# Each limit of the kit and the layout: a value just past it fails, naming the field, and the limit itself passes
 @pytest.mark.parametrize("where, bad, good, message", [
     ("mos.M1.length_um", 0.149, 0.15, "mos.M1.length_um = 0.149 is below 0.15, the kit's minimum"),
     ("mos.M3.finger_width_um", 0.419, 0.42, "mos.M3.finger_width_um = 0.419 is below 0.42, the kit's minimum"),
@@ -61,6 +46,13 @@ def test_committed_design_loads(sky130, committed):
      "spiral.Ld.spacing_um = 1.595 um is below 1.6 um, the sky130 met5 minimum"),
     # Ls: 2 turns of 10 um at 2 um leave d - 2 (2 x 10 + 2) = d - 44 um inside, and the layout keeps 40 um
     ("spiral.Ls.outer_um", 83.995, 84.0, "spiral.Ls: 2 turns do not fit, they leave an opening of 39.995 um"),
+    # counts that the rows and the resistor cells can draw
+    ("mos.M1.fingers", 62, 64, "mos.M1.fingers = 62: the two halves need an even number each"),
+    ("mos.M2.fingers", 58, 56, "mos.M2.fingers = 58: the two halves need an even number each"),
+    ("mos.MB1.fingers", 2, 1, "mos.MB1.fingers = 2: the replica is one finger"),
+    ("mos.MB2.fingers", 2, 1, "mos.MB2.fingers = 2: the replica is one finger"),
+    ("mos.M3.fingers", 91, 90, "mos.M3.fingers = 91: the row needs an even number"),
+    ("res.Rf.units", 2, 1, "res.Rf.units = 2: resistors of more than one unit are not laid out yet"),
 ])
 def test_limits(sky130, committed, where, bad, good, message):
     with pytest.raises(design_file.DesignError) as error:
