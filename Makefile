@@ -2,10 +2,15 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 KIT ?= sky130
+KITS := sky130 sg13g2
 
 .PHONY: all setup tables layout signoff test clean
 
-all: tables signoff
+# Both kits' sign-off first, the tables last, so that a table cross-check that fails
+# (signoff/pending) still leaves every sign-off run behind.
+all: setup
+	for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || exit 1; done
+	for kit in $(KITS); do $(MAKE) tables KIT=$$kit || exit 1; done
 
 setup: $(BIN)/front-match
 

@@ -269,3 +269,42 @@ pending entry that holds it.
      - tests/test_centring.py (a loop that stops after two passes, one that fails after three,
        a peak just past its bound, and a peak on either edge of the sweep, which must fail), and
        the passes in doc/sky130_centring.md.
+   * - L12
+     - On SG13G2 Magic turns the IND marker of each spiral into GatPoly no-fill, and GFil.i allows
+       at most 400 um a side. The first SG13G2 layout had Lg 444 um across, and the kit's deck
+       reported GFil.i once.
+     - serious
+     - kits/sg13g2.toml holds the largest outer diameter (344 um, 400 um less the marker's 28 um
+       on each side). The design check refuses a larger spiral, the centring keeps to it, and Lg
+       went from 4 turns to 6 to stay under it.
+     - tests/test_spiral.py (just over the limit fails, the limit passes), tests/test_netlist.py
+       (the centring's bound), and DRC in ``signoff run signoff/gps_lna_sg13g2.toml``.
+   * - L13
+     - The SG13G2 MIM's least side of 1.14 um (MIM.a) gives 1.2996 um2, under the 1.30 um2 of
+       MIM.f, and Cex at that side failed MIM.f and MIM.h. At 1.145 um MIM.h stayed: Magic's
+       cap_cmim generator writes no via onto a top plate under 1.535 um a side, so Cex's top plate
+       was open in the GDS (no Vmim, 129/0, on the plate) while Magic's own extraction, and so our
+       LVS, joined it.
+     - serious
+     - The kit's least MIM side is 1.535 um, the least side at which the generator's GDS has the
+       plate's via (a probe of the generator from 1.145 to 4 um).
+     - DRC and LVS in ``signoff run signoff/gps_lna_sg13g2.toml``, and tests/test_centring.py (a
+       value at the kit's least side is written as it is).
+   * - L14
+     - The centring wrote values rounded to 0.1 um, which put Cex under the kit's least side, and
+       then values off the 5 nm grid, after which the RFIN stub's label no longer covered Lg's
+       terminal and the rebuild failed.
+     - minor
+     - Written values sit on the layout grid (5 nm for a capacitor's side, 10 nm for a spiral's
+       diameter), and the RFIN stub covers the whole pad.
+     - tests/test_centring.py (values on the grid, and a value at the kit's least side).
+   * - L15
+     - With 10 um turns the kit's inductor2 generator draws crossovers that touch the neighbouring
+       turns on TopMetal2, which joins the turns and breaks TM2.b, and its leads leave the
+       keep-out unless Magic counts in internal units.
+     - serious
+     - The SG13G2 spirals are drawn by the project from frontmatch/spiral.py (octagons at 0, 45
+       and 90 degrees, TopMetal1 underpass, IND marker and PWell block over the keep-out, a
+       Metal1 ring over ptap tied to VSS).
+     - tests/test_layout_sg13g2.py (the turns, width, spacing and extent read back from the plan),
+       and the spiral connectivity check of ``front-match layout --kit sg13g2``.

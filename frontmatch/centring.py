@@ -13,6 +13,7 @@ import re
 import sys
 import time
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 import numpy
@@ -34,6 +35,9 @@ WIDE_HZ = (1.0e9, 2.2e9, 121)
 S11_TARGET_DB = -11.0
 NF_TARGET_DB = 3.85
 PENALTY = 10.0
+# Written values sit on the layout's 5 nm grid: a capacitor's side, and half a spiral's diameter,
+# since the spiral is drawn about its centre.
+GRID_UM = {"cap": 0.005, "spiral": 0.01}
 REZIN_MOVE_OHM = 1.0
 PEAK_MOVE = 0.003
 MAX_PASSES = 3
@@ -70,10 +74,19 @@ def current_values(design: dict) -> dict[str, float]:
     return {name_of(v): float(design[v[0]][v[1]][v[2]]) for v in VARIABLES}
 
 
-def parametrize(text: str, design: dict) -> str:
+def sized(parameter: str, match: re.Match) -> str:
+    scale = "*1e-6" if match.group(2) else ""
+    return f"{match.group(1)}{{{parameter}{scale}}}"
+
+
+def parametrize(text: str, design: dict, kit: dict | None = None) -> str:
     """The netlist with each spiral's outer diameter and each tuning capacitor's side as a
     parameter. A capacitor is known by the nets of its plates, so that the schematic (one line
-    a capacitor) and the extraction (one line a unit, on subnodes such as G1.t3) read alike."""
+    a capacitor) and the extraction (one line a unit, on subnodes such as G1.t3) read alike.
+    Sizes with a micron suffix (SG13G2 writes d=300u) take the parameter in metres."""
+    devices = (kit or {}).get("devices", {})
+    inductor = devices.get("inductor", "inductor")
+    mim = devices.get("mim", "cap_mim")
     text = re.sub(r"\n\+\s*", " ", text)
     lines = text.splitlines()
     by_nets = {}
@@ -87,15 +100,15 @@ def parametrize(text: str, design: dict) -> str:
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
-        if "inductor" in words:
+        if inductor in words:
             name = words[0][1:]
             variable = next((v for v in VARIABLES if v[0] == "spiral" and v[1] == name), None)
             if variable is None:
                 raise CentringError(f"spiral instance {words[0]} is not one of the centred spirals")
-            lines[i], count = re.subn(r"(\sd=)[-+0-9.eE]+", rf"\g<1>{{{name_of(variable)}}}", line)
+            lines[i], count = re.subn(r"(\sd=)[-+0-9.eE]+(u?)", partial(sized, name_of(variable)), line)
             found[name_of(variable)] += count
             continue
-        if not any("cap_mim" in word for word in words):
+        if not any(mim in word for word in words):
             continue
         nodes = [word for word in words[1:] if "=" not in word]
         if len(nodes) < 3:
@@ -105,11 +118,11 @@ def parametrize(text: str, design: dict) -> str:
             continue
         values = dict(word.lower().split("=", 1) for word in words if "=" in word)
         try:
-            float(values["w"]), float(values["l"])
+            float(values["w"].removesuffix("u")), float(values["l"].removesuffix("u"))
         except (KeyError, ValueError):
             raise CentringError(f"capacitor line without a readable w and l: {line}") from None
         parameter = name_of(("cap", name, "width_um"))
-        lines[i] = re.sub(r"(\s[wWlL]=)[-+0-9.eE]+", rf"\g<1>{{{parameter}}}", line)
+        lines[i] = re.sub(r"(\s[wWlL]=)[-+0-9.eE]+(u?)", partial(sized, parameter), line)
         found[parameter] += 1
     missing = [name for name, count in found.items() if count == 0]
     if missing:
@@ -192,7 +205,7 @@ def evaluate(kit: dict, design: dict, netlist_path: Path, models: Path, candidat
     """Figures of every candidate at every corner, one ngspice run a corner."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    text = parametrize(Path(netlist_path).read_text(), design)
+    text = parametrize(Path(netlist_path).read_text(), design, kit)
     jobs = []
     for name in corners:
         corner = losses.limits_corner(kit, name)
@@ -265,15 +278,19 @@ def limits_of(design: dict, kit: dict) -> dict[str, tuple[float, float]]:
             entry = design["spiral"][name]
             ring = float(entry["width_um"]) + float(entry["spacing_um"])
             least = 2 * int(entry["turns"]) * ring + 4 * float(entry["width_um"])
-            found[name_of((group, name, key))] = (least, 600.0)
+            found[name_of((group, name, key))] = (least, kit["spiral"].get("max_outer_um", 600.0))
     return found
+
+
+def on_grid(value: float, step: float) -> float:
+    return round(round(value / step) * step, 3)
 
 
 def write_values(path: Path, values: dict[str, float]) -> str:
     """Writes the centred values into the design file, keeping its comments and layout."""
     text = Path(path).read_text()
     for group, name, key in VARIABLES:
-        value = round(values[name_of((group, name, key))], 1)
+        value = on_grid(values[name_of((group, name, key))], GRID_UM[group])
         keys = (key,) if group == "spiral" else ("width_um", "length_um")
         for item in keys:
             pattern = rf"(^\[{group}\.{name}\]\s*\n(?:(?!^\[).*\n)*?^{item}\s*=\s*)[-+0-9.eE]+"
@@ -402,10 +419,10 @@ class Runner:
         return values, tt_figures(result), score(result)
 
     def rebuild(self, design: dict) -> None:
-        from .layout import sky130
+        from . import layout
         folder = build_dir(self.kit["name"])
         netlist.write_all(self.kit, design, folder)
-        sky130.build(design, self.kit, folder / "layout")
+        layout.build(design, self.kit, folder / "layout")
 
     def measure(self, design: dict) -> dict[str, float]:
         result = self.batch(design, [current_values(design)])[0]

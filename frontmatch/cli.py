@@ -17,8 +17,6 @@ NOT_BUILT = {
     "mc": "front-match:mc:{kit}",
     "views": "front-match:views:{kit}",
 }
-# Kits with a block to lay out and sign off. The others are held by their gps_lna_KIT:* row.
-BLOCKS = ("sky130",)
 BENCHES = ("sp", "noise", "twotone", "p1db", "stability")
 LAYOUT_TOOLS = ("magic", "ngspice", "netgen", "klayout")
 
@@ -120,8 +118,6 @@ def command_signoff(arguments) -> int:
 def pending_row(command: str, kit: str) -> str | None:
     if command in NOT_BUILT:
         return NOT_BUILT[command].format(kit=kit)
-    if command in ("layout", "signoff") and kit not in BLOCKS:
-        return f"gps_lna_{kit}:*"
     return None
 
 

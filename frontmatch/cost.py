@@ -28,13 +28,8 @@ rusage all
 
 
 def header(kit: dict, corner: dict, schematic: Path) -> str:
-    return "\n".join([
-        f".lib {kit['models']['library']} {corner['section']}",
-        f".include {(build_dir(kit['name']) / 'models' / 'spirals.spice').resolve()}",
-        f".include {schematic}",
-        f".param vdd={corner['vdd']}",
-        f".temp {corner['temp']}",
-    ])
+    return netlist.render("bench_header.j2", kit=kit, own=True, corner=corner, netlist=schematic,
+                          models=(build_dir(kit["name"]) / "models" / "spirals.spice").resolve())
 
 
 def timed(deck: str, folder: Path, kit: dict | None = None) -> tuple[float, str]:

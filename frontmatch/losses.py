@@ -126,9 +126,10 @@ def limits_corner(kit: dict, name: str) -> dict:
 
 
 def corner_kit(kit: dict, corner: dict, folder: Path) -> dict:
-    """The kit, with its model section rewritten for a passive corner, as signoff does for sky130."""
+    """The kit, with its model section rewritten for a passive corner, as signoff does for sky130.
+    A kit with libraries of its own for resistors and capacitors takes the corner in the bench header."""
     res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
-    if res == "typ" and cap == "typ":
+    if (res == "typ" and cap == "typ") or "resistor_library" in kit["models"]:
         return kit
     library = Path(kit["models"]["library"])
     section = corner["section"]

@@ -110,6 +110,11 @@ def check_rules(spiral: Spiral, kit: dict) -> None:
             raise ValueError(f"{spiral.name}.{FIELDS[attribute]} = {value * 1e6:g} um is below {rules[key]} um, "
                              f"the {kit['name']} {rules['metal']} minimum")
 
+    largest = rules.get("max_outer_um")
+    if largest is not None and _nanometres(spiral.outer_diameter) > round(largest * 1e3, 3):
+        raise ValueError(f"{spiral.name}.outer_um = {spiral.outer_diameter * 1e6:g} um is above {largest} um, "
+                         f"the {kit['name']} largest outer diameter")
+
     # turns that fit
     least = LEAST_OPENING_WIDTHS * spiral.width
     if _nanometres(spiral.inner_diameter) < _nanometres(least):

@@ -113,6 +113,15 @@ def test_write_values_rewrites_only_the_centred_entries(tmp_path):
     assert text.splitlines()[:20] == before.splitlines()[:20]
 
 
+def test_written_values_stay_at_the_kit_minimum(tmp_path, sg13g2):
+    path = tmp_path / "design.toml"
+    shutil.copy(ROOT / "designs" / "sg13g2.toml", path)
+    values = centring.current_values(design_file.load(sg13g2, path))
+    values["p_cex"] = sg13g2["devices"]["mim_min_side_um"]
+    centring.write_values(path, values)
+    assert design_file.load(sg13g2, path)["cap"]["Cex"]["width_um"] == 1.535
+
+
 def loop(tmp_path, sky130, settle_after):
     path = tmp_path / "design.toml"
     shutil.copy(ROOT / "designs" / "sky130.toml", path)
@@ -217,3 +226,16 @@ def test_measure_fails_on_a_missing_netlist(tmp_path, capsys):
                           "--work", str(tmp_path / "work")])
     assert code == 1
     assert "none.spice" in capsys.readouterr().err
+
+
+def test_written_values_sit_on_the_layout_grid(tmp_path):
+    path = tmp_path / "design.toml"
+    shutil.copy(ROOT / "designs" / "sky130.toml", path)
+    values = {centring.name_of(v): 294.912 for v in centring.VARIABLES}
+    text = centring.write_values(path, values)
+    assert re.search(r"^\[spiral\.Lg\]\n(?:.*\n)*?outer_um = 294.91$", text, re.M)
+    assert re.search(r"^\[cap\.C3\]\nwidth_um = 294.91\nlength_um = 294.91$", text, re.M)
+    values = {name: 2.0 + 0.0026 for name in values}
+    text = centring.write_values(path, values)
+    assert re.search(r"^\[cap\.C3\]\nwidth_um = 2.005$", text, re.M)
+    assert re.search(r"^\[spiral\.Lg\]\n(?:.*\n)*?outer_um = 2.0$", text, re.M)

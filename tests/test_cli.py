@@ -102,8 +102,6 @@ def test_required_command_lines_parse(line):
     ("mc --kit ihp-sg13g2 --runs 40 --seed 11", "front-match:mc:sg13g2"),
     ("views --kit ihp-sg13g2", "front-match:views:sg13g2"),
     ("views --kit sky130", "front-match:views:sky130"),
-    ("layout --kit sg13g2", "gps_lna_sg13g2:*"),
-    ("signoff --kit ihp-sg13g2", "gps_lna_sg13g2:*"),
 ])
 def test_commands_not_built_say_so(line, row, capsys):
     before = snapshot(ROOT / "build")
@@ -116,6 +114,7 @@ def test_commands_not_built_say_so(line, row, capsys):
 
 @pytest.mark.parametrize("command, name", [
     ("tables", "sky130"), ("tables", "sg13g2"), ("layout", "sky130"), ("signoff", "sky130"),
+    ("layout", "sg13g2"), ("signoff", "sg13g2"),
 ])
 def test_built_commands_have_no_pending_row(command, name):
     assert cli.pending_row(command, name) is None
@@ -131,6 +130,8 @@ def test_one_kit_name_for_every_file():
     assert {"sg13g2", "sky130"} <= set(kit.available())
     for name in kit.available():
         assert (ROOT / "signoff" / f"gps_lna_{name}.limits.toml").is_file(), name
+        assert (ROOT / "signoff" / f"gps_lna_{name}.toml").is_file(), name
+        assert (ROOT / "designs" / f"{name}.toml").is_file(), name
         assert (ROOT / "frontmatch" / "templates" / f"spiral_{name}.spice.j2").is_file(), name
         assert any(row.startswith(f"gps_lna_{name}:") or row.endswith(f":{name}") for row in PENDING), name
 

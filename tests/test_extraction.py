@@ -4,12 +4,14 @@ from types import SimpleNamespace
 
 import pytest
 
+from frontmatch import kit as kits
 from frontmatch import spiral as model
-from frontmatch.layout import extraction, sky130
+from frontmatch.layout import extraction, flow
 from frontmatch.layout.geometry import Box, CellPlan
 from frontmatch.layout.spiral import SpiralCell
 
 CASES = Path(__file__).resolve().parent / "cases"
+SKY130 = kits.load("sky130")
 
 
 def case(name: str) -> str:
@@ -56,8 +58,9 @@ def standin_plan() -> CellPlan:
 
 
 def test_script_renames_a_repeated_label_after_ext2sim():
-    script = sky130.environment().get_template("layout_sky130.tcl.j2").render(
-        cell="gps_lna", view="standin", gencells=[], names={}, spirals=[], top=standin_plan(), internal_nets=[])
+    script = flow.environment().get_template("layout_sky130.tcl.j2").render(
+        cell="gps_lna", view="standin", gencells=[], names={}, spirals=[], top=standin_plan(), internal_nets=[],
+        generators="sky130")
     resistance = script[script.index("# resistance extraction"):]
     assert "extresist skip poly" not in resistance
     renames = re.findall(r"^label (\S+) c (\S+)$", resistance, re.MULTILINE)
@@ -90,7 +93,7 @@ def test_spiral_takes_the_label_centred_on_its_terminal():
 # gates on the nodes of their contacts
 
 def test_gates_move_to_their_contacts():
-    text = extraction.gates_on_contacts(case("extraction_rc.spice"))
+    text = extraction.gates_on_contacts(case("extraction_rc.spice"), SKY130)
     lines = text.splitlines()
     assert "X0 S.t4 G1.n0 A.t97 VSS.t2 sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15" in lines
     assert lines[lines.index(".ends") - 1] == "R18 OUT OUT.t149 0.1"
@@ -99,31 +102,31 @@ def test_gates_move_to_their_contacts():
     assert not any(line.startswith(("R0 ", "R1 ")) for line in lines)
     assert re.search(r"^X2 NB\.t1 IBIAS\.n[34] VB\.t2 ", text, re.MULTILINE)
     assert "R4 IBIAS.n3 IBIAS.t7 1024.08" in lines and "R5 IBIAS.n4 IBIAS.t7 1024.08" in lines
-    assert extraction.check_gates(text) == 3
+    assert extraction.check_gates(text, SKY130) == 3
 
 
 def test_gates_on_contacts_refuses_a_poly_skipped_extraction():
     with pytest.raises(RuntimeError, match="gate node G1 is no device node"):
-        extraction.gates_on_contacts(case("extraction_rc_poly_skipped.spice"))
+        extraction.gates_on_contacts(case("extraction_rc_poly_skipped.spice"), SKY130)
 
 
 @pytest.mark.parametrize("line, message", [("R0 G1.n0 G1.t34\n", "garbled resistor"), ("X9 G1.t34\n", "garbled instance")])
 def test_gates_on_contacts_refuses_a_garbled_line(line, message):
     text = case("extraction_rc.spice").replace(".ends", line + ".ends")
     with pytest.raises(RuntimeError, match=message):
-        extraction.gates_on_contacts(text)
+        extraction.gates_on_contacts(text, SKY130)
 
 
 def test_gate_on_the_label_node_fails():
     with pytest.raises(RuntimeError, match="X0: gate on the labelled node G1"):
-        extraction.check_gates(case("extraction_rc_poly_skipped.spice"))
+        extraction.check_gates(case("extraction_rc_poly_skipped.spice"), SKY130)
 
 
 def test_gate_off_the_resistor_network_fails():
-    text = extraction.gates_on_contacts(case("extraction_rc.spice")).replace("R3 G1 G1.n1 13.5811\n", "")
+    text = extraction.gates_on_contacts(case("extraction_rc.spice"), SKY130).replace("R3 G1 G1.n1 13.5811\n", "")
     text = re.sub(r"^R2 .*\n", "", text, flags=re.MULTILINE)
     with pytest.raises(RuntimeError, match="gate node G1.n0 has no resistor"):
-        extraction.check_gates(text)
+        extraction.check_gates(text, SKY130)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -134,7 +137,7 @@ def test_gate_off_the_resistor_network_fails():
 ])
 def test_gate_check_refuses_a_garbled_netlist(text, message):
     with pytest.raises(RuntimeError, match=message):
-        extraction.check_gates(text)
+        extraction.check_gates(text, SKY130)
 
 
 def test_resistance_to_label_against_a_hand_calculation():

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from frontmatch import kit as kits
-from frontmatch.layout import assembly, extraction, floorplan, geometry, lvs, sky130
+from frontmatch.layout import assembly, extraction, floorplan, flow, geometry, lvs
 from frontmatch.paths import ROOT
 
 
@@ -23,7 +23,7 @@ def kit() -> dict:
 
 @pytest.fixture(scope="module")
 def cells(design, kit, tmp_path_factory):
-    return sky130.probe(design, kit, tmp_path_factory.mktemp("layout") / "cells")
+    return flow.probe(design, kit, tmp_path_factory.mktemp("layout") / "cells")
 
 
 def schematic_devices(design: dict, kit: dict) -> set[str]:
@@ -33,7 +33,7 @@ def schematic_devices(design: dict, kit: dict) -> set[str]:
 
 def test_script_places_every_schematic_device(design, kit, cells):
     names, geometry_ = cells
-    script, layout = sky130.render(design, kit, "drawn", names, geometry_)
+    script, layout = flow.render(design, kit, "drawn", names, geometry_)
 
     placed = set(re.findall(r"^identify (\S+)$", script, re.MULTILINE))
     expected = schematic_devices(design, kit)
@@ -57,7 +57,7 @@ def test_rows_are_common_centroid_with_dummies(design, kit, cells):
         a, b, r = placed[f"{main}a"], placed[f"{main}b"], placed[replica]
         assert a.x < r.x < b.x and abs(r.x) < 1e-6
         assert (a.orient, b.orient) == ("0", "h"), "the second half is the mirror image of the first"
-    rows = floorplan.core(geometry_["mos"], geometry.CellPlan("probe"),
+    rows = floorplan.core(geometry_["mos"], geometry.CellPlan("probe", rules=geometry.Rules.of(kit)),
                           {name: design["mos"][name]["fingers"] for name in ("M1", "M2", "M3")}).rows
     assert len(rows["M1a"].fingers()) == design["mos"]["M1"]["fingers"] // 2 + 2
     parts = [rows[name] for name in sorted(rows) if name.startswith("M3_")]
@@ -69,7 +69,7 @@ def test_rows_are_common_centroid_with_dummies(design, kit, cells):
 
 def test_dummy_gates_are_tied_to_their_diffusion(design, kit, cells):
     names, geometry_ = cells
-    plan = geometry.CellPlan("probe")
+    plan = geometry.CellPlan("probe", rules=geometry.Rules.of(kit))
     rows = floorplan.core(geometry_["mos"], plan,
                           {name: design["mos"][name]["fingers"] for name in ("M1", "M2", "M3")}).rows
     ends = {"M1a": "S", "M1b": "S", "M2a": "A", "M2b": "A", "MB1": None, "MB2": None}
@@ -112,7 +112,7 @@ def test_spirals_are_drawn_to_the_design(design, kit, cells):
 @pytest.fixture(scope="module")
 def built(design, kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("built")
-    return folder, sky130.build(design, kit, folder)
+    return folder, flow.build(design, kit, folder)
 
 
 @pytest.mark.layout
@@ -200,7 +200,7 @@ def test_shorted_dummies_are_dropped():
         "XC1 VSS VSS sky130_fd_pr__cap_mim_m3_1_GHI",
         ".ends",
     ])
-    kept, dropped = lvs.drop_shorted_dummies(text, "gps_lna")
+    kept, dropped = lvs.drop_shorted_dummies(text, "gps_lna", lvs.transistors(kits.load("sky130")))
     assert dropped == ["XD1"]
     assert "XM1" in kept and "XC1" in kept
 
@@ -211,7 +211,7 @@ def test_parallel_fingers_keep_their_junction_area():
         "X1 S G A B sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=0 ps=0 w=5 l=0.15",
         "C0 A S 1f",
     ]
-    merged = extraction.merge_parallel(lines).splitlines()
+    merged = extraction.merge_parallel(lines, lvs.transistors(kits.load("sky130"))).splitlines()
     assert merged[0] == "X0 A G S B sky130_fd_pr__nfet_01v8 ad=1 as=0 pd=4 ps=0 l=0.15 w=5 m=2"
     assert merged[1] == "C0 A S 1f"
 
@@ -221,7 +221,7 @@ def test_dummy_on_subnodes_of_one_net_is_dropped():
         "X0 VSS.t1 VSS.t2 VSS.t3 VSS.t4 sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15",
         "X1 A.t1 G.t1 VSS.t5 VSS.t6 sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15",
     ]
-    merged = extraction.merge_parallel(lines).splitlines()
+    merged = extraction.merge_parallel(lines, lvs.transistors(kits.load("sky130"))).splitlines()
     assert len(merged) == 1 and merged[0].startswith("X0 A.t1 G.t1 VSS.t5 VSS.t6 ")
 
 
@@ -281,7 +281,7 @@ def test_pmos_row_segments():
 
 def test_pmos_cuts_hold_ntaps_on_the_supply(design, kit, cells):
     names, geometry_ = cells
-    plan = geometry.CellPlan("probe")
+    plan = geometry.CellPlan("probe", rules=geometry.Rules.of(kit))
     rows = floorplan.core(geometry_["mos"], plan,
                           {name: design["mos"][name]["fingers"] for name in ("M1", "M2", "M3")}).rows
     parts = [rows[name] for name in sorted((n for n in rows if n.startswith("M3_")), key=lambda n: int(n[3:]))]
@@ -318,7 +318,7 @@ def test_mim_reader_refuses_a_cell_without_bottom_plate(tmp_path):
     path.write_text("magic\ntech sky130A\nmagscale 1 2\n<< metal4 >>\nrect 0 0 1000 1000\nrect 1100 0 1180 1000\n"
                     "<< end >>\n")
     with pytest.raises(ValueError, match="no metal3 bottom plate"):
-        devices.cap(path)
+        devices.cap(path, kits.load("sky130")["layout"]["cells"])
 
 
 def test_tank_return_runs_in_metal4_to_the_ls_ground_terminal(design, kit, cells):
@@ -334,3 +334,19 @@ def test_tank_return_runs_in_metal4_to_the_ls_ground_terminal(design, kit, cells
     assert down, "no metal4 strap down the right of the guard ring"
     assert across, "no metal4 strap under the guard ring to the Ls ground terminal"
     assert not geometry.shorts(layout.top)
+
+
+@pytest.mark.parametrize("name, via, side, margin", [("sky130", "via4", 1.3, 0.2), ("sg13g2", "via6", 1.9, 0.05)])
+def test_stack_draws_each_via_at_the_kits_side_and_margin(name, via, side, margin):
+    rules = geometry.Rules.of(kits.load(name))
+    plan = geometry.CellPlan("probe", rules=rules)
+    plan.stack(0.0, 0.0, rules.metals[0], rules.metals[-1], "N")
+    drawn = dict(plan.paint)
+    assert [layer for layer, _ in plan.paint if layer in rules.cuts] == list(rules.cuts)
+    assert drawn[via].width == pytest.approx(side)
+    assert drawn[rules.metals[-1]].width == pytest.approx(side + 2 * margin)
+
+
+def test_plan_without_kit_rules_draws_no_via():
+    with pytest.raises(ValueError, match="no kit rules"):
+        geometry.CellPlan("probe").stack(0.0, 0.0, "m1", "m2", "N")

@@ -25,7 +25,7 @@ def own_design(entries: dict) -> dict:
 
 def instance(kit: dict, entry: dict) -> str:
     unit = kit["devices"]["size_suffix"]
-    return (f"inductor w={entry['width_um']}{unit} s={entry['spacing_um']}{unit} d={entry['outer_um']}{unit} "
+    return (f"{kit['devices']['inductor']} w={entry['width_um']}{unit} s={entry['spacing_um']}{unit} d={entry['outer_um']}{unit} "
             f"nr_r={entry['turns']}")
 
 
@@ -209,6 +209,14 @@ def test_turns_that_fit(sky130):
     assert model.from_design(dict(HAND_ENTRY, outer_um=132.0), sky130).inner_diameter == pytest.approx(40e-6)
     with pytest.raises(ValueError, match=r"spiral.Lg: 4 turns do not fit, they leave an opening of 39.995 um"):
         model.from_design(dict(HAND_ENTRY, outer_um=131.995), sky130, "spiral.Lg")
+
+
+# GFil.i on SG13G2: one grid step over the largest outer diameter fails, the limit itself passes
+def test_sg13g2_largest_outer_diameter(sg13g2):
+    with pytest.raises(ValueError) as error:
+        model.from_design(dict(HAND_ENTRY, outer_um=344.005), sg13g2, "spiral.Lg")
+    assert str(error.value) == "spiral.Lg.outer_um = 344.005 um is above 344.0 um, the sg13g2 largest outer diameter"
+    assert model.from_design(dict(HAND_ENTRY, outer_um=344.0), sg13g2).outer_diameter == pytest.approx(344e-6)
 
 
 def test_garbled_calls(sky130, sg13g2):

@@ -20,7 +20,9 @@ def run(gds: Path, kit: dict, design: dict, report: Path) -> list[dict]:
         raise CheckError(f"no layout {gds}")
     report = Path(report)
     report.unlink(missing_ok=True)
-    layers = kit["spiral"]["gds"]
+    layers = kit.get("layout", {}).get("gds")
+    if not layers:
+        raise CheckError(f"{kit['name']}: the kit file gives no GDS layers of the spiral in [layout.gds]")
     text = ";".join(f"{name}={value[0]}/{value[1]}" for name, value in layers.items())
     try:
         spirals = model.design_spirals(kit, design)

@@ -1,8 +1,9 @@
 from dataclasses import dataclass
 
+from .. import kit as kits
 from . import devices, floorplan
 from .floorplan import CAP_NETS, PORTS, RES_NETS, STANDIN_PORTS
-from .geometry import Box, CellPlan, Instance, shorts
+from .geometry import Box, CellPlan, Instance, Rules, shorts
 from .spiral import SpiralCell, draw
 
 PAD_GAP = 4.0
@@ -52,15 +53,16 @@ class Layout:
     well_ring: Box
 
 
-def build(design: dict, cells: dict, view: str) -> Layout:
+def build(design: dict, cells: dict, view: str, kit: dict | None = None) -> Layout:
     """Plans the top cell. `view` is "drawn" (spirals drawn) or "standin" (spirals left out,
     their terminals labelled as ports)."""
-    top = CellPlan(design["cell"])
+    kit = kit or kits.load(design["kit"])
+    top = CellPlan(design["cell"], rules=Rules.of(kit))
     fingers = {name: int(design["mos"][name]["fingers"]) for name in ("M1", "M2", "M3")}
     core = floorplan.core(cells["mos"], top, fingers)
     exits = core.exits
     guard = core.guard_ring
-    spirals = floorplan.spirals_from(design)
+    spirals = floorplan.spirals_from(design, kit)
     caps = cells["cap"]
     pins: list[Pin] = []
     blocked: list[tuple[float, float]] = []

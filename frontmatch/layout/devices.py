@@ -26,8 +26,8 @@ class Mos:
 
 @dataclass
 class Cap:
-    """A MIM array. Each column has a top plate (metal4 over the capacitor) and, on its right,
-    a narrow metal4 strip down to the bottom plates."""
+    """A MIM array. Each column has a top plate (top metal over the capacitor) and, on its right,
+    a narrow strip of the same metal down to the bottom plates."""
     cell: str
     bbox: Box
     plates: list[Box]
@@ -42,9 +42,9 @@ class Resistor:
     terminals: list[Box]
 
 
-def mos(path: Path) -> Mos:
+def mos(path: Path, layers: dict) -> Mos:
     cell = magfile.read(path)
-    metal = [Box(*rect) for rect in cell.shapes("metal1")]
+    metal = [Box(*rect) for rect in cell.shapes(*layers["mos_metal"])]
     tallest = max(box.height for box in metal)
     columns = sorted((box for box in metal if abs(box.height - tallest) < 1e-6), key=lambda box: box.x1)
     pads = [box for box in metal if box not in columns]
@@ -57,26 +57,39 @@ def mos(path: Path) -> Mos:
     )
 
 
-def cap(path: Path) -> Cap:
+def cap(path: Path, layers: dict) -> Cap:
     cell = magfile.read(path)
-    shapes = sorted((Box(*rect) for rect in cell.shapes("metal4")), key=lambda box: box.x1)
-    plates = [box for box in shapes if box.width > 1.0]
-    strips = [box for box in shapes if box.width <= 1.0]
+    top, bottom = layers["mim_top"][0], layers["mim_bottom"][0]
+    shapes = sorted((Box(*rect) for rect in cell.shapes(*layers["mim_top"])), key=lambda box: box.x1)
+    if "mim_plate_contact" in layers:
+        # A plate holds the contact to the MIM and a strip does not. The plate ends where its
+        # contacts end, short of the generator's stubs that join the plates of a column.
+        contacts = [Box(*rect) for rect in cell.shapes(layers["mim_plate_contact"])]
+        plates, strips = [], []
+        for box in shapes:
+            inside = [contact for contact in contacts if box.overlaps(contact)]
+            if inside:
+                plates.append(Box(box.x1, min(c.y1 for c in inside), box.x2, max(c.y2 for c in inside)))
+            else:
+                strips.append(box)
+    else:
+        plates = [box for box in shapes if box.width > layers["mim_strip_um"]]
+        strips = [box for box in shapes if box.width <= layers["mim_strip_um"]]
     if not plates or len(plates) != len(strips):
-        raise ValueError(f"{path.name}: expected a metal4 plate and strip for each column, "
+        raise ValueError(f"{path.name}: expected a {top} plate and strip for each column, "
                          f"found {len(plates)} and {len(strips)}")
     for plate, strip in zip(plates, strips):
         if not plate.x2 < strip.x1:
             raise ValueError(f"{path.name}: a bottom-plate strip is not right of its plate")
-    bottoms = sorted((Box(*rect) for rect in cell.shapes("metal3")), key=lambda box: box.x1)
+    bottoms = sorted((Box(*rect) for rect in cell.shapes(*layers["mim_bottom"])), key=lambda box: box.x1)
     if not bottoms:
-        raise ValueError(f"{path.name}: no metal3 bottom plate")
+        raise ValueError(f"{path.name}: no {bottom} bottom plate")
     return Cap(cell=path.stem, bbox=Box(*cell.bbox), plates=plates, strips=strips, bottoms=bottoms)
 
 
-def resistor(path: Path) -> Resistor:
+def resistor(path: Path, layers: dict) -> Resistor:
     cell = magfile.read(path)
-    terminals = sorted((Box(*rect) for rect in cell.shapes("metal1")), key=lambda box: box.y1)
+    terminals = sorted((Box(*rect) for rect in cell.shapes(*layers["resistor_metal"])), key=lambda box: box.y1)
     return Resistor(cell=path.stem, bbox=Box(*cell.bbox), terminals=terminals)
 
 

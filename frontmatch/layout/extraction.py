@@ -6,15 +6,15 @@ from . import assembly, lvs
 from .floorplan import PORTS, STANDIN_PORTS
 
 SUBNODE = re.compile(r"\.[ntr]\d+$")
-TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_")
 
 
-def spiral_instance(name: str, p1: str, p2: str, entry: dict) -> str:
-    return (f"X{name} {p1} {p2} VSS inductor w={entry['width_um']} s={entry['spacing_um']} "
-            f"d={entry['outer_um']} nr_r={entry['turns']}")
+def spiral_instance(name: str, p1: str, p2: str, entry: dict, kit: dict) -> str:
+    unit = kit["devices"]["size_suffix"]
+    return (f"X{name} {p1} {p2} VSS {kit['devices']['inductor']} w={entry['width_um']}{unit} "
+            f"s={entry['spacing_um']}{unit} d={entry['outer_um']}{unit} nr_r={entry['turns']}")
 
 
-def with_spirals(path: Path, design: dict, layout: "assembly.Layout", subcircuit: str | None = None) -> str:
+def with_spirals(path: Path, design: dict, layout: "assembly.Layout", kit: dict, subcircuit: str | None = None) -> str:
     """Magic's flat netlist of the stand-in, with each spiral put back as a model instance on
     the nodes of its terminal pads."""
     cell = design["cell"]
@@ -33,8 +33,8 @@ def with_spirals(path: Path, design: dict, layout: "assembly.Layout", subcircuit
     nodes = set(ports) | {word for line in body_lines if line[:1].upper() in "RXC"
                           for word in line.split()[1:] if "=" not in word}
     ends = spiral_nodes(layout, nodes)
-    body = merge_parallel(body_lines)
-    spirals = [spiral_instance(name, *ends[name], design["spiral"][name]) for name in STANDIN_PORTS]
+    body = merge_parallel(body_lines, lvs.transistors(kit))
+    spirals = [spiral_instance(name, *ends[name], design["spiral"][name], kit) for name in STANDIN_PORTS]
     lines = [
         f"* {cell} extracted by Magic, spirals as instances of their models",
         f".subckt {cell} {' '.join(PORTS)}",
@@ -120,11 +120,12 @@ def check_places(res_ext: str, ext: str) -> int:
     return len(named)
 
 
-def gates_on_contacts(text: str) -> str:
+def gates_on_contacts(text: str, kit: dict) -> str:
     """Moves every transistor gate from its finger node to the network node of its gate contact.
     extresist puts the finger node in the middle of the finger with the poly to one end in
     series, about 1 kohm for a 5 um finger, where a finger contacted at both ends has about
     R/12 of distributed resistance. A finger resistor that nothing else hangs on is dropped."""
+    transistor = lvs.transistors(kit)
     lines = re.sub(r"\n\+", " ", text).splitlines()
     adjacency: dict[str, list[tuple[int, str, float]]] = defaultdict(list)
     gates: dict[str, list[int]] = defaultdict(list)
@@ -146,7 +147,7 @@ def gates_on_contacts(text: str) -> str:
             if len(nodes) < 2:
                 raise RuntimeError(f"garbled instance line: {line!r}")
             model = nodes.pop()
-            if TRANSISTOR.match(model):
+            if transistor.match(model):
                 gates[nodes[1]].append(i)
                 terminals.update(nodes[:1] + nodes[2:])
             else:
@@ -169,9 +170,10 @@ def gates_on_contacts(text: str) -> str:
     return "\n".join(line for i, line in enumerate(lines) if i not in dropped) + "\n"
 
 
-def check_gates(text: str) -> int:
+def check_gates(text: str, kit: dict) -> int:
     """Raises unless every transistor gate sits on a node of the resistor network of its own,
     not on a labelled node of its net (G1, VSS, VSS.p17). Returns the number of transistors."""
+    transistor = lvs.transistors(kit)
     lines = re.sub(r"\n\+", " ", text).splitlines()
     if not any(re.match(r"\.subckt\s", line, re.IGNORECASE) for line in lines):
         raise RuntimeError("no subcircuit in the extracted netlist")
@@ -182,7 +184,7 @@ def check_gates(text: str) -> int:
         if not words or words[0][0].upper() != "X":
             continue
         nodes = [w for w in words[1:] if "=" not in w]
-        if len(nodes) < 2 or not TRANSISTOR.match(nodes[-1]):
+        if len(nodes) < 2 or not transistor.match(nodes[-1]):
             continue
         if len(nodes) != 5:
             raise RuntimeError(f"{words[0]}: a transistor with {len(nodes) - 1} terminals")
@@ -197,10 +199,14 @@ def check_gates(text: str) -> int:
     return count
 
 
-def resistance_with_capacitance(rc_text: str, c_text: str, subcircuit: str) -> str:
+def resistance_with_capacitance(rc_text: str, c_text: str, subcircuit: str,
+                                bodies: dict[str, tuple[str, str]] | None = None) -> str:
     """Magic's flat resistance network with the capacitance of its plain extraction, each
     capacitor on the net's labelled node. Magic's extresist output books about twice the
-    capacitance of the plain extraction of the same flat cell, so its capacitors are dropped."""
+    capacitance of the plain extraction of the same flat cell, so its capacitors are dropped.
+    A poly resistor's body is a node of the plain extraction only (INSTANCE/a_...), so a capacitor
+    on the body of an instance named in `bodies` is shared evenly between that resistor's two nets."""
+    bodies = bodies or {}
     lines = re.sub(r"\n\+", " ", rc_text).splitlines()
     end = next((i for i, line in enumerate(lines) if re.match(rf"\.ends\b", line, re.IGNORECASE)), None)
     if end is None or not any(re.match(rf"\.subckt {subcircuit}\s", line, re.IGNORECASE) for line in lines):
@@ -215,14 +221,37 @@ def resistance_with_capacitance(rc_text: str, c_text: str, subcircuit: str) -> s
     nodes |= {word for line in kept if line.lower().startswith(".subckt") for word in line.split()[2:]}
     wired = []
     for i, words in enumerate(capacitors):
+        ends = []
         for node in words[1:3]:
-            if node not in nodes:
+            body = bodies.get(node.split("/")[0]) if "/" in node else None
+            if node in nodes:
+                ends.append((node,))
+            elif body is not None and all(net in nodes for net in body):
+                ends.append(body)
+            else:
                 raise RuntimeError(f"capacitor {words[0]}: net {node} is not in the resistance extraction")
-        wired.append(" ".join([f"CW{i}", *words[1:4]]))
+        if len(ends[0]) == 1 and len(ends[1]) == 1:
+            wired.append(" ".join([f"CW{i}", *words[1:4]]))
+            continue
+        share = len(ends[0]) * len(ends[1])
+        value = f"{spice_number(words[3]) / share:.6g}"
+        for j, (a, b) in enumerate((a, b) for a in ends[0] for b in ends[1]):
+            if a != b:
+                wired.append(f"CW{i}_{j} {a} {b} {value}")
     return "\n".join(kept + wired + lines[end:]) + "\n"
 
 
-def merge_parallel(lines: list[str]) -> str:
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def spice_number(text: str) -> float:
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnua]?)", text)
+    if match is None:
+        raise RuntimeError(f"garbled value {text!r} in Magic's netlist")
+    return float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
+
+
+def merge_parallel(lines: list[str], transistor: re.Pattern) -> str:
     """Joins parallel devices into one with m. Magic books a node's whole junction area on one
     of the devices at that node, so the areas and perimeters are summed over the group and
     shared out evenly. Transistors whose terminals are all on one net are left out."""
@@ -238,18 +267,17 @@ def merge_parallel(lines: list[str]) -> str:
         model = nodes.pop()
         values = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
         count = float(values.pop("m", 1))
-        if lvs.shorted_transistor(nodes, model):
+        if lvs.shorted_transistor(nodes, model, transistor):
             continue
-        transistor = re.match(r"sky130_fd_pr__[np]fet_", model) is not None
         sums = {}
-        if transistor:
+        if transistor.match(model):
             drain, gate, source, bulk = nodes
             if source < drain:
                 drain, source = source, drain
                 values["ad"], values["as"] = values.get("as", "0"), values.get("ad", "0")
                 values["pd"], values["ps"] = values.get("ps", "0"), values.get("pd", "0")
             nodes = [drain, gate, source, bulk]
-            sums = {key: float(values.pop(key, 0)) * count for key in ("ad", "as", "pd", "ps")}
+            sums = {key: spice_number(values.pop(key, "0")) * count for key in ("ad", "as", "pd", "ps")}
         signature = (tuple(nodes), model, tuple(sorted(values.items())))
         group = groups.setdefault(signature, {"count": 0.0, "sums": dict.fromkeys(sums, 0.0)})
         group["count"] += count

@@ -485,7 +485,7 @@ def via_row(plan: CellPlan, via: str, box: Box, net: str) -> None:
     plan.add(via, Box(box.x1 + inset + 0.05, box.y1 + inset, box.x2 - inset - 0.05, box.y2 - inset), net)
 
 
-def spirals_from(design: dict) -> dict[str, SpiralCell]:
-    spirals = model.design_spirals(kits.load(design["kit"]), design)
+def spirals_from(design: dict, kit: dict | None = None) -> dict[str, SpiralCell]:
+    spirals = model.design_spirals(kit or kits.load(design["kit"]), design)
     return {name: SpiralCell(name, f"{design['cell']}_{name.lower()}", spirals[name], ORIENTS[name])
             for name in ("Lg", "Ls", "Ld")}

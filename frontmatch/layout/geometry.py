@@ -1,15 +1,64 @@
+import math
 from dataclasses import dataclass, field
 
+# Magic's internal unit on both kits, and every coordinate of a plan is a multiple of it
 GRID_UM = 0.005
-
-VIA_SIZE_UM = {"mcon": 0.17, "via1": 0.32, "via2": 0.34, "via3": 0.40, "via4": 1.30}
-VIA_MARGIN_UM = {"mcon": 0.06, "via1": 0.1, "via2": 0.1, "via3": 0.1, "via4": 0.2}
-STACK = [("m1", "via1"), ("m2", "via2"), ("m3", "via3"), ("m4", "via4"), ("m5", None)]
-METALS = [metal for metal, _ in STACK]
 
 
 def snap(value: float) -> float:
     return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
+@dataclass(frozen=True)
+class Rules:
+    """The kit's metal stack and the spacings and via sizes that a plan keeps, from the [layout]
+    section of the kit file."""
+    metals: tuple[str, ...]
+    vias: dict[str, tuple[float, float]]
+    spacing: dict[str, float]
+    conducts: dict[str, tuple[str, ...]]
+    cuts: tuple[str, ...]
+    values: dict[str, float] = field(default_factory=dict)
+
+    @classmethod
+    def of(cls, kit: dict) -> "Rules":
+        name = kit.get("name", "kit")
+        layout = kit.get("layout")
+        if not isinstance(layout, dict):
+            raise ValueError(f"{name}: no [layout] section in the kit file")
+        try:
+            grid, stack = layout["grid_um"], list(layout["stack"])
+            vias = {via: (float(side), float(margin)) for via, (side, margin) in layout["vias"].items()}
+            spacing = {layer: float(value) for layer, value in layout["spacing_um"].items()}
+            conducts = {via: tuple(layers) for via, layers in layout["conducts"].items()}
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{name}: [layout] is incomplete or garbled ({error!r})") from None
+        if not math.isclose(grid, GRID_UM):
+            raise ValueError(f"{name}: layout grid_um = {grid} um, but plans are drawn on {GRID_UM} um")
+        if len(stack) % 2 == 0:
+            raise ValueError(f"{name}: layout stack must alternate metal, via, metal and end on a metal")
+        metals, cuts = tuple(stack[0::2]), stack[1::2]
+        for via in cuts:
+            if via not in vias:
+                raise ValueError(f"{name}: layout via {via} of the stack has no side and margin")
+        for via, (side, margin) in vias.items():
+            if side <= 0 or margin < 0:
+                raise ValueError(f"{name}: layout via {via} has side {side} um and margin {margin} um")
+        for layer, value in spacing.items():
+            if value <= 0:
+                raise ValueError(f"{name}: layout spacing of {layer} is {value} um")
+        values = {key: float(value) for key, value in layout.get("rules", {}).items()}
+        return cls(metals, vias, spacing, conducts, tuple(cuts), values)
+
+    def span(self, bottom: str, top: str) -> list[tuple[str, str, str]]:
+        """(metal, via, metal above) for each via from metal `bottom` up to metal `top`."""
+        start, stop = self.metals.index(bottom), self.metals.index(top)
+        return [(self.metals[i], self.cuts[i], self.metals[i + 1]) for i in range(start, stop)]
+
+    def value(self, key: str) -> float:
+        if key not in self.values:
+            raise ValueError(f"the kit's [layout.rules] has no {key}")
+        return self.values[key]
 
 
 @dataclass(frozen=True)
@@ -87,6 +136,14 @@ class CellPlan:
     labels: list[Label] = field(default_factory=list)
     instances: list[Instance] = field(default_factory=list)
     nets: dict[str, list[tuple[str, Box]]] = field(default_factory=dict)
+    rules: Rules | None = None
+    # wires along a centre line, as (layer, width, points), for sides at 45 degrees
+    paths: list[tuple[str, float, list[tuple[float, float]]]] = field(default_factory=list)
+
+    def kit_rules(self) -> Rules:
+        if self.rules is None:
+            raise ValueError(f"{self.name}: the plan has no kit rules to draw vias by")
+        return self.rules
 
     def add(self, layer: str, box: Box, net: str | None = None) -> Box:
         self.paint.append((layer, box))
@@ -108,20 +165,20 @@ class CellPlan:
     def stack(self, x: float, y: float, bottom: str, top: str, net: str | None = None,
               size: float | None = None) -> None:
         """Vias from metal `bottom` up to metal `top`, centred on one point."""
-        start, stop = METALS.index(bottom), METALS.index(top)
-        for (metal, via), (upper, _) in zip(STACK[start:stop], STACK[start + 1:stop + 1]):
-            side = max(VIA_SIZE_UM[via], size or 0.0)
+        rules = self.kit_rules()
+        for metal, via, upper in rules.span(bottom, top):
+            side = max(rules.vias[via][0], size or 0.0)
             # Magic draws a via as its smallest metal cover, so each metal gets a margin around it.
-            margin = VIA_MARGIN_UM[via]
+            margin = rules.vias[via][1]
             self.add(metal, Box.around(x, y, side + 2 * margin), net)
             self.add(upper, Box.around(x, y, side + 2 * margin), net)
             self.add(via, Box.around(x, y, side), net)
 
     def patch(self, box: Box, bottom: str, top: str, net: str | None = None) -> None:
         """Via arrays over one area from metal `bottom` up to metal `top`, each metal with a margin."""
-        start, stop = METALS.index(bottom), METALS.index(top)
-        for (metal, via), (upper, _) in zip(STACK[start:stop], STACK[start + 1:stop + 1]):
-            margin = VIA_MARGIN_UM[via]
+        rules = self.kit_rules()
+        for metal, via, upper in rules.span(bottom, top):
+            margin = rules.vias[via][1]
             self.add(metal, box.grown(margin), net)
             self.add(upper, box.grown(margin), net)
             self.add(via, box, net)
@@ -132,16 +189,17 @@ class CellPlan:
 
 def shorts(plan: CellPlan) -> list[str]:
     """Pairs of shapes of different nets that touch, or come closer than the layer's spacing."""
+    rules = plan.kit_rules()
     found = []
     layers: dict[str, list[tuple[str, Box]]] = {}
     for net, shapes in plan.nets.items():
         for layer, box in shapes:
-            for name in CONDUCTS.get(layer, (layer,)):
+            for name in rules.conducts.get(layer, (layer,)):
                 layers.setdefault(name, []).append((net, box))
     for layer, shapes in layers.items():
         shapes.sort(key=lambda item: item[1].x1)
         for i, (net, box) in enumerate(shapes):
-            spacing = SPACING_UM.get(layer, 0.0)
+            spacing = rules.spacing.get(layer, 0.0)
             for other, other_box in shapes[i + 1:]:
                 if other_box.x1 > box.x2 + spacing:
                     break
@@ -150,8 +208,13 @@ def shorts(plan: CellPlan) -> list[str]:
     return found
 
 
-SPACING_UM = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3, "m5": 1.6}
-CONDUCTS = {
-    "mcon": ("li", "m1"), "via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"),
-    "via4": ("m4", "m5"), "psc": ("li",), "nsc": ("li",),
-}
+def small_vias(plan: CellPlan) -> list[str]:
+    """Via boxes narrower than the kit's side. On SG13G2 the side is the cut and Magic's border, and Magic
+    writes no cut into a smaller box, although its own extraction still joins the metals."""
+    rules = plan.kit_rules()
+    found = []
+    for layer, box in plan.paint:
+        side = rules.vias.get(layer, (0.0, 0.0))[0]
+        if min(box.width, box.height) < side - 1e-6:
+            found.append(f"{layer} {box.as_list()} is under {side} um a side")
+    return found

@@ -1,10 +1,10 @@
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import jinja2
 
+from .. import kit as kits
 from ..paths import TEMPLATES
 from .floorplan import PORTS, STANDIN_PORTS
 
@@ -38,7 +38,7 @@ def own_lvs(outdir: Path, design: dict, kit: dict) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     result = {"pass": False, "reasons": []}
     layout = outdir / f"{cell}_standin.spice"
-    setup = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    setup = Path(kits.expand(kit["layout"]["netgen_setup"]))
     for path in (layout, setup):
         if not path.is_file():
             result["reasons"].append(f"missing {path}")
@@ -46,7 +46,7 @@ def own_lvs(outdir: Path, design: dict, kit: dict) -> dict:
         return result
 
     compared = folder / f"{cell}_standin_layout.spice"
-    text, dropped = drop_shorted_dummies(layout.read_text(), cell)
+    text, dropped = drop_shorted_dummies(layout.read_text(), cell, transistors(kit))
     compared.write_text(text)
     result["dropped_dummies"] = dropped
     layout = compared
@@ -85,16 +85,21 @@ def own_lvs(outdir: Path, design: dict, kit: dict) -> dict:
     return result
 
 
-def shorted_transistor(nodes: list[str], model: str, body: bool = True) -> bool:
+def transistors(kit: dict) -> re.Pattern:
+    """The kit's transistor models, as the start of a device's model name (Magic may add a suffix)."""
+    names = sorted({kit["devices"]["nmos"], kit["devices"]["pmos"]})
+    return re.compile("|".join(re.escape(name) for name in names))
+
+
+def shorted_transistor(nodes: list[str], model: str, transistor: re.Pattern, body: bool = True) -> bool:
     """A transistor whose terminals all sit on one net, counting the subnodes of a resistance
     extraction (VSS.t3) as their net. With body=False the bulk is not counted, which finds the
     dummy fingers whose drain, gate and source are tied together over a body on another net."""
     terminals = nodes if body else nodes[:3]
-    return (re.match(r"sky130_fd_pr__[np]fet_", model) is not None
-            and len({node.split(".")[0] for node in terminals}) == 1)
+    return transistor.match(model) is not None and len({node.split(".")[0] for node in terminals}) == 1
 
 
-def drop_shorted_dummies(text: str, cell: str) -> tuple[str, list[str]]:
+def drop_shorted_dummies(text: str, cell: str, transistor: re.Pattern) -> tuple[str, list[str]]:
     """Removes transistor instances of the top cell whose drain, gate and source are on one net.
     Netgen keeps them."""
     joined = re.sub(r"\n\+", " ", text)
@@ -107,7 +112,7 @@ def drop_shorted_dummies(text: str, cell: str) -> tuple[str, list[str]]:
             inside = False
         elif inside and words and words[0].upper().startswith("X"):
             nodes = [word for word in words[1:] if "=" not in word]
-            if shorted_transistor(nodes[:-1], nodes[-1], body=False):
+            if shorted_transistor(nodes[:-1], nodes[-1], transistor, body=False):
                 dropped.append(words[0])
                 continue
         kept.append(line)

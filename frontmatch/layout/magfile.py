@@ -2,7 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-UNIT_UM = 0.005
+# Magic's lambda on both kits. A file with "magscale 1 2" counts in half of it.
+LAMBDA_UM = 0.01
 
 
 @dataclass
@@ -12,20 +13,18 @@ class Cell:
     bbox: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
 
     def shapes(self, *names: str) -> list[tuple[float, float, float, float]]:
-        found = []
-        for name in names:
-            found.extend(merge(self.layers.get(name, [])))
-        return found
+        """Bounding boxes of the groups of touching rectangles on the given layers, taken as one."""
+        return merge([rect for name in names for rect in self.layers.get(name, [])])
 
 
 def read(path: Path) -> Cell:
     cell = Cell(path.stem)
     layer = None
-    scale = UNIT_UM
+    scale = LAMBDA_UM
     for line in path.read_text().splitlines():
         if line.startswith("magscale"):
             numerator, denominator = (int(value) for value in line.split()[1:3])
-            scale = 0.01 * numerator / denominator
+            scale = LAMBDA_UM * numerator / denominator
         heading = re.match(r"<< (\S+) >>", line)
         if heading:
             layer = heading.group(1)

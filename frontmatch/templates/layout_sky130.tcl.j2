@@ -18,7 +18,7 @@ snap internal
 
 # device cells
 {% for key, generator, parameters in gencells -%}
-set made [magic::gencell_makecell sky130::{{ generator }}{% for name, value in parameters.items() %} {{ name }} {{ value }}{% endfor %}]
+set made [magic::gencell_makecell {{ generators }}::{{ generator }}{% for name, value in parameters.items() %} {{ name }} {{ value }}{% endfor %}]
 if {$made ne "{{ names[key] }}"} { error "{{ key }}: generator made $made, expected {{ names[key] }}" }
 {% endfor %}
 {%- for spiral in spirals %}

@@ -16,7 +16,7 @@
 
 * Modified Wheeler inductance for an octagonal spiral, with the centre-line length of frontmatch/spiral.py
 * Parameters are the drawn geometry: width w, spacing s, outer diameter d (all in metres) and turns nr_r.
-.subckt inductor p1 p2 sub w={{ metal.min_width_um }}u s={{ metal.min_spacing_um }}u d=100u nr_r=1
+.subckt {{ kit.devices.inductor }} p1 p2 sub w={{ metal.min_width_um }}u s={{ metal.min_spacing_um }}u d=100u nr_r=1
 .param mu0 = 1.25663706143592e-6
 .param din = {d - 2*(nr_r*w + (nr_r - 1)*s)}
 .param davg = {(d + din)/2}
@@ -27,4 +27,4 @@ L1 p1 mid {2.25*mu0*nr_r*nr_r*davg/(1 + 3.55*rho)}
 R1 mid p2 spiral_tm2 w={w} l={lcentre}
 C1 p1 sub {carea/2}
 C2 p2 sub {carea/2}
-.ends inductor
+.ends {{ kit.devices.inductor }}

@@ -1,0 +1,323 @@
+import json
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import jinja2
+
+from .. import kit as kits
+from ..paths import ROOT, TEMPLATES
+from . import assembly, assembly_sg13g2, devices, floorplan, lvs
+from . import spiral as spiral_plan
+from .extraction import check_gates, check_places, gates_on_contacts, resistance_with_capacitance, with_spirals
+from .floorplan import PORTS, RES_NETS, STANDIN_PORTS
+from .geometry import Rules
+
+# The plan of the top cell on each kit
+ASSEMBLIES = {"sky130": assembly, "sg13g2": assembly_sg13g2}
+LAYOUT_KEYS = ("magicrc", "netgen_setup", "generators", "parameters", "cells", "gds")
+GENERATED = ("mos", "mim", "resistor")
+
+
+def layout_section(kit: dict) -> dict:
+    """The kit's [layout] section, refused unless it holds every key that the flow reads."""
+    Rules.of(kit)
+    layout = kit["layout"]
+    missing = [key for key in LAYOUT_KEYS if key not in layout]
+    missing += [f"parameters.{kind}" for kind in GENERATED if kind not in layout.get("parameters", {})]
+    if missing:
+        raise ValueError(f"{kit['name']}: the kit's [layout] has no {', '.join(missing)}")
+    return layout
+
+
+def kit_path(kit: dict, key: str) -> Path:
+    """A file named in the kit's [layout] section, with $PDK_ROOT expanded."""
+    return Path(kits.expand(kit["layout"][key]))
+
+
+def magicrc(kit: dict) -> Path:
+    return kit_path(kit, "magicrc")
+
+
+def assembler(kit: dict):
+    if kit["name"] not in ASSEMBLIES:
+        raise ValueError(f"no layout plan for kit {kit['name']} (kits with one: {', '.join(ASSEMBLIES)})")
+    return ASSEMBLIES[kit["name"]]
+
+
+def environment() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def gencells(design: dict, kit: dict) -> list[tuple[str, str, dict]]:
+    """Every kit cell the layout places, as (key, generator, parameters)."""
+    devices_ = kit["devices"]
+    extra = kit["layout"]["parameters"]
+    cells = []
+
+    def mos(key: str, name: str, fingers: int) -> None:
+        m = design["mos"][name]
+        parameters = {"w": m["finger_width_um"], "l": m["length_um"], "nf": fingers}
+        parameters.update(extra["mos"])
+        cells.append((key, devices_[m["kind"]], parameters))
+
+    # Each half of M1 and M2 has a dummy finger at either end, on the same diffusion, and
+    # the replicas sit between dummies of their own at the same finger pitch.
+    for main, replica in (("M1", "MB1"), ("M2", "MB2")):
+        fingers = int(design["mos"][main]["fingers"])
+        if fingers % 4:
+            raise ValueError(f"{main}: the two halves need an even number of fingers each, got {fingers}")
+        if int(design["mos"][replica]["fingers"]) != 1:
+            raise ValueError(f"{replica}: the common-centroid row holds a one-finger replica only")
+        mos(f"{main}a", main, fingers // 2 + 2)
+        mos(f"{main}b", main, fingers // 2 + 2)
+        mos(replica, replica, 3)
+    for index, count in enumerate(floorplan.segments(int(design["mos"]["M3"]["fingers"]))):
+        mos(f"M3_{index}", "M3", count)
+    for name, c in design["cap"].items():
+        columns = int(c.get("columns", 1))
+        if int(c["units"]) % columns:
+            raise ValueError(f"{name}: {c['units']} units do not fill {columns} columns")
+        cells.append((f"C_{name}", devices_["mim"],
+                      {"w": c["width_um"], "l": c["length_um"], "nx": columns, "ny": int(c["units"]) // columns}
+                      | extra["mim"]))
+    for name, r in design["res"].items():
+        if int(r["units"]) != 1:
+            raise ValueError(f"{name}: resistors of more than one unit are not laid out yet")
+        cells.append((f"R_{name}", devices_["resistor"],
+                      {"w": kit["devices"]["resistor_width_um"], "l": r["length_um"]} | extra["resistor"]))
+    return cells
+
+
+def step(title: str) -> None:
+    print(f"layout: {title}", flush=True)
+
+
+def run_magic(script: str, folder: Path, name: str, kit: dict) -> subprocess.CompletedProcess:
+    if not magicrc(kit).is_file():
+        raise RuntimeError(f"no Magic start-up file {magicrc(kit)} for kit {kit['name']}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.tcl").write_text(script)
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), f"{name}.tcl"]
+    (folder / f"{name}.cmd").write_text(" ".join(command) + "\n")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"magic failed in {folder} (exit {result.returncode}), see {name}.log")
+    return result
+
+
+def probe(design: dict, kit: dict, folder: Path) -> tuple[dict, dict]:
+    """Generates the device cells once and reads their geometry back."""
+    layout_section(kit)
+    if folder.exists():
+        shutil.rmtree(folder)
+    cells = gencells(design, kit)
+    script = environment().get_template(f"layout_cells_{kit['name']}.tcl.j2").render(
+        cell=design["cell"], gencells=cells, generators=kit["layout"]["generators"])
+    result = run_magic(script, folder, "cells", kit)
+    names = dict(re.findall(r"^CELL (\S+) (\S+)$", result.stdout, re.MULTILINE))
+    missing = [key for key, _, _ in cells if key not in names]
+    if missing:
+        raise RuntimeError(f"generators made no cell for {', '.join(missing)}")
+    geometry = {"mos": {}, "cap": {}, "res": {}}
+    layers = kit["layout"]["cells"]
+    for key, _, _ in cells:
+        path = folder / f"{names[key]}.mag"
+        if key.startswith("C_"):
+            geometry["cap"][key[2:]] = devices.cap(path, layers)
+        elif key.startswith("R_"):
+            geometry["res"][key[2:]] = devices.resistor(path, layers)
+        else:
+            geometry["mos"][key] = devices.mos(path, layers)
+    return names, geometry
+
+
+def render(design: dict, kit: dict, view: str, names: dict, geometry: dict) -> tuple[str, assembly.Layout]:
+    layout = assembler(kit).build(design, geometry, view, kit)
+    script = environment().get_template(f"layout_{kit['name']}.tcl.j2").render(
+        cell=design["cell"], view=view, gencells=gencells(design, kit), names=names,
+        generators=kit["layout"]["generators"],
+        spirals=list(layout.spiral_cells.values()), top=layout.top,
+        internal_nets=sorted({label.text for label in layout.top.labels if label.port is None} - set(PORTS)
+                             - {net for pair in STANDIN_PORTS.values() for net in pair}),
+    )
+    return script, layout
+
+
+def build(design: dict, kit: dict | None = None, outdir: Path | None = None) -> dict:
+    kit = kit or kits.load(design["kit"])
+    layout_section(kit)
+    outdir = Path(outdir or ROOT / "build" / kit["name"] / "layout").resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    runs = outdir / "run"
+    cell = design["cell"]
+    seconds = {}
+
+    step("device cells")
+    start = time.monotonic()
+    names, geometry = probe(design, kit, runs / "cells")
+    seconds["cells"] = time.monotonic() - start
+
+    layouts = {}
+    for view, title in (("drawn", "drawn view"), ("standin", "stand-in view and RC extraction")):
+        step(title)
+        folder = runs / view
+        if folder.exists():
+            shutil.rmtree(folder)
+        script, layouts[view] = render(design, kit, view, names, geometry)
+        start = time.monotonic()
+        run_magic(script, folder, view, kit)
+        seconds[view] = time.monotonic() - start
+
+    # cells of an earlier build go first, since a generated cell's name changes with its size
+    drawn = runs / "drawn"
+    for path in outdir.glob("*.mag"):
+        path.unlink()
+    for path in drawn.glob("*.mag"):
+        shutil.copy(path, outdir / path.name)
+    for suffix in (".gds", ".lef"):
+        shutil.copy(drawn / f"{cell}{suffix}", outdir / f"{cell}{suffix}")
+    if kit["layout"].get("gds_marks"):
+        step("marker layers that Magic leaves out")
+        add_marks(outdir / f"{cell}.gds", kit["layout"]["gds_marks"], runs / "marks")
+    if kit["layout"].get("inductor"):
+        step("inductor pins and names that Magic leaves out")
+        add_inductors(outdir / f"{cell}.gds", layouts["drawn"].spirals.values(), kit, runs / "inductors")
+
+    standin = runs / "standin"
+    for name in (f"{cell}_lvs.spice", f"{cell}_c.spice", f"{cell}_rc.spice"):
+        if not (standin / name).is_file():
+            raise RuntimeError(f"magic wrote no {name} in {standin}, see standin.log")
+    step("extracted netlist with the spiral models")
+    shutil.copy(standin / f"{cell}_lvs.spice", outdir / f"{cell}_standin.spice")
+    extracted = outdir / f"{cell}_extracted.spice"
+    lumped = standin / f"{cell}_r_lumped_c.spice"
+    check_places((standin / f"{cell}_flat.res.ext").read_text(), (standin / f"{cell}_flat.ext").read_text())
+    lumped.write_text(resistance_with_capacitance(gates_on_contacts((standin / f"{cell}_rc.spice").read_text(), kit),
+                                                  (standin / f"{cell}_c.spice").read_text(), f"{cell}_flat",
+                                                  RES_NETS))
+    netlist = with_spirals(lumped, design, layouts["standin"], kit, f"{cell}_flat")
+    check_gates(netlist, kit)
+    extracted.write_text(netlist)
+
+    facts = geometry_facts(layouts["drawn"], kit)
+    (outdir / "spirals.json").write_text(json.dumps(facts, indent=2) + "\n")
+    (outdir / "times.json").write_text(json.dumps({k: round(v, 1) for k, v in seconds.items()}, indent=2) + "\n")
+    return {
+        "gds": outdir / f"{cell}.gds",
+        "extracted": extracted,
+        "shorts": lvs.spiral_shorts(drawn / f"{cell}_c.spice"),
+        "seconds": seconds,
+    }
+
+
+# Run as: klayout -b -r THIS -rd gds=FILE -rd marks=PREFIX:L/D:L/D;...
+MARKS_SCRIPT = """import pya
+
+layout = pya.Layout()
+layout.read(gds)
+added = 0
+for entry in marks.split(";"):
+    prefix, over, mark = entry.split(":")
+    source = layout.layer(*(int(value) for value in over.split("/")))
+    target = layout.layer(*(int(value) for value in mark.split("/")))
+    for cell in layout.each_cell():
+        if cell.name.startswith(prefix):
+            region = pya.Region(cell.shapes(source)).merged()
+            if region.is_empty():
+                raise RuntimeError(cell.name + ": nothing on " + over + " to mark")
+            cell.shapes(target).insert(region)
+            added += 1
+layout.write(gds)
+print("marked cells:", added)
+"""
+
+
+def add_marks(gds: Path, marks: list[dict], folder: Path) -> int:
+    """Draws a marker layer over a layer of every cell whose name starts with a prefix, in the GDS
+    that Magic wrote. Returns the number of cells marked."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "marks.py"
+    script.write_text(MARKS_SCRIPT)
+    entries = ";".join(f"{mark['cells']}:{mark['over'][0]}/{mark['over'][1]}:{mark['mark'][0]}/{mark['mark'][1]}"
+                       for mark in marks)
+    command = ["klayout", "-b", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"marks={entries}"]
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "marks.log").write_text(result.stdout + result.stderr)
+    found = re.search(r"^marked cells: (\d+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or found is None:
+        raise RuntimeError(f"marking the GDS failed, see {folder / 'marks.log'}")
+    if int(found[1]) == 0:
+        raise RuntimeError(f"no cell of {gds.name} matched the marks {entries}")
+    return int(found[1])
+
+
+# Run as: klayout -b -r THIS -rd gds=FILE -rd shapes=JSON
+INDUCTORS_SCRIPT = """import json
+
+import pya
+
+layout = pya.Layout()
+layout.read(gds)
+with open(shapes) as handle:
+    wanted = json.load(handle)
+added = 0
+for name, entries in wanted.items():
+    cell = layout.cell(name)
+    if cell is None:
+        raise RuntimeError(name + ": no such cell")
+    for number, datatype, text, x1, y1, x2, y2 in entries:
+        box = pya.DBox(x1, y1, x2, y2)
+        if text:
+            cell.shapes(layout.layer(number, datatype)).insert(pya.DText(text, box.center().x, box.center().y))
+        else:
+            cell.shapes(layout.layer(number, datatype)).insert(box)
+        added += 1
+layout.write(gds)
+print("inductor shapes:", added)
+"""
+
+
+def add_inductors(gds: Path, spirals, kit: dict, folder: Path) -> int:
+    """Draws the kit deck's inductor pins, their texts and the device name into each spiral cell of the
+    GDS that Magic wrote. Returns the number of shapes and texts added."""
+    folder.mkdir(parents=True, exist_ok=True)
+    layers = kit["layout"]["inductor"]
+    device = kit["devices"]["inductor"]
+    wanted = {spiral.cell: [[*layers[role], text, *box.as_list()] for role, text, box in spiral_plan.recognition(spiral, device)]
+              for spiral in spirals}
+    script, shapes = folder / "inductors.py", folder / "inductors.json"
+    script.write_text(INDUCTORS_SCRIPT)
+    shapes.write_text(json.dumps(wanted, indent=1) + "\n")
+    command = ["klayout", "-b", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"shapes={shapes}"]
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "inductors.log").write_text(result.stdout + result.stderr)
+    found = re.search(r"^inductor shapes: (\d+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or found is None:
+        raise RuntimeError(f"adding the inductor pins to the GDS failed, see {folder / 'inductors.log'}")
+    return int(found[1])
+
+
+def geometry_facts(layout: assembly.Layout, kit: dict) -> dict:
+    facts = {"spirals": {}, "guard_ring_um": layout.guard_ring.as_list(), "well_ring_um": layout.well_ring.as_list()}
+    for name, spiral in layout.spirals.items():
+        ox, oy = layout.spiral_origins[name]
+        facts["spirals"][name] = {
+            "cell": spiral.cell,
+            "turns": spiral.turns,
+            "width_um": spiral.width,
+            "spacing_um": spiral.spacing,
+            "outer_um": spiral.outer,
+            "keepout_um": spiral.keepout,
+            "centre_um": [ox, oy],
+            "orient": spiral.orient,
+            "terminals_um": {t: [round(ox + spiral.placed(x, y)[0], 3), round(oy + spiral.placed(x, y)[1], 3)]
+                             for t, (x, y) in spiral.terminals.items()},
+            "metal": kit["spiral"]["metal"],
+            "underpass": kit["spiral"]["underpass"],
+        }
+    return facts

@@ -9,10 +9,10 @@ On a fresh machine with the tools below, from a clone of this repository:
 | Purpose | Command |
 |---|---|
 | Virtual environment in `.venv` with the package and its Python packages | `make setup` |
-| Main job on SKY130: gm/ID tables, netlists, bench decks, layout, own extraction and sign-off | `make` |
+| Main job on SKY130 and SG13G2: netlists, bench decks, layout, own extraction and sign-off of each kit, then the gm/ID tables | `make` |
 | Tests | `make test` |
 
-`make` and `make test` run `make setup` first. The command line `front-match` is installed into `.venv/bin` only, so outside the environment the shell does not find it. Either call it by its path or activate the environment first:
+`make` and `make test` run `make setup` first. `make` exits 1 at the end while the SG13G2 table cross-check misses (its row in signoff/pending), after both sign-off runs are done. The command line `front-match` is installed into `.venv/bin` only, so outside the environment the shell does not find it. Either call it by its path or activate the environment first:
 
 ```
 .venv/bin/front-match tables --kit sky130 --dev nfet_01v8,pfet_01v8
@@ -36,8 +36,8 @@ Each kit has one name, which `--kit` takes and which names its files: kits/NAME.
 | `size` | `--kit`, `--spec` | no (front-match:size:KIT) |
 | `bench` | `--kit`, `--bench`, `--corners`, `--temps` | no (front-match:bench:grid) |
 | `mc` | `--kit`, `--runs`, `--seed` | no (front-match:mc:KIT) |
-| `layout` | `--kit`, `--design` | on sky130 (sg13g2: gps_lna_sg13g2:*) |
-| `signoff` | `--kit` | on sky130 (sg13g2: gps_lna_sg13g2:*) |
+| `layout` | `--kit`, `--design` | yes |
+| `signoff` | `--kit` | yes |
 | `views` | `--kit` | no (front-match:views:KIT) |
 
 A command that is not built yet still takes its options, but it writes nothing, names its row of signoff/pending and exits 2.
@@ -48,7 +48,9 @@ A command that is not built yet still takes its options, but it writes nothing, 
 
 `python -m frontmatch.centring --kit sky130` centres the spirals and the tuning capacitors on the RC extraction: it searches on the extraction, writes the values into designs/sky130.toml, rebuilds the layout and repeats until the rebuild no longer moves Re(Zin) or the S21 peak, and fails after three passes or when the S21 peak lies at the edge of its sweep (1.0 to 2.2 GHz). `--once --netlist PATH` searches once on any netlist (the schematic, for example) without writing, `--measure [--netlist PATH]` only simulates the design file's values at the nine corners and prints them, and `--mirror VALUES_CSV` derives M1's finger count from a sign-off run's supply currents.
 
-`front-match layout --kit sky130` writes the schematic netlist and the bench decks into build/sky130/, builds the layout in Magic into build/sky130/layout/, and runs the project's own LVS in Netgen and the spiral connectivity check on the GDS. It prints each step as it starts, and exits 1 when either check fails.
+`python -m frontmatch.headroom --kit KIT [--corners LIST]` runs an op of the schematic at the corners of the limits file and prints Vds, Vdsat and their difference for M1, M2, M3 and the mirror, with the node voltages. It exits 1 when M1, M2 or M3 has less than 50 mV at a corner, and `--check` compares each figure at tt_27 with the node voltages and with the knee of a DC sweep of the same device.
+
+`front-match layout --kit KIT` writes the schematic netlist and the bench decks into build/KIT/, builds the layout in Magic into build/KIT/layout/, and runs the project's own LVS in Netgen and the spiral connectivity check on the GDS. It prints each step as it starts, and exits 1 when either check fails.
 
 `front-match signoff --kit KIT` runs `signoff run signoff/gps_lna_KIT.toml` and returns its exit code.
 
