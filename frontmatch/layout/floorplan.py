@@ -1,24 +1,22 @@
+from abc import ABC, abstractmethod
 from dataclasses import dataclass, field
 
 from .. import kit as kits
 from .. import spiral as model
 from . import devices
 from .geometry import Box, CellPlan, Instance
-from .spiral import SpiralCell
+from .spiral import KEEPOUT_UM, SpiralCell
 
 TRACK_LOW = 0.3
-BAR_HEIGHT = 0.44
-CONNECTOR_WIDTH = 0.8
 MIDDLE_GAP = 3.0
-ROW_GAP = 2.0
 RING_MARGIN = 2.0
 WELL_MARGIN = 2.5
 TAP_WIDTH = 0.5
+RAIL_WIDTH = 0.6
 # The PMOS row is cut into segments of at most this many fingers, with an n-tap column
 # between segments. Magic's extraction ties the well under a row to the ring only at a few
 # points, and the taps bring every finger's body within about a dozen fingers of one.
 SEGMENT_FINGERS = 24
-SEGMENT_GAP = 1.4
 PORTS = ["RFIN", "RFOUT", "IBIAS", "VDD", "VSS"]
 STANDIN_PORTS = {"Lg": ("RFIN", "G"), "Ls": ("S", "VSS"), "Ld": ("OUT", "T")}
 
@@ -60,29 +58,11 @@ class Placed:
         return sorted((self.box(p) for p in (self.mos.top_pads if side == "top" else self.mos.bottom_pads)),
                       key=lambda b: b.x1)
 
-    def fingers(self) -> list[tuple[str, Box]]:
-        """The gate contact of each finger, left to right, as (side, pad)."""
-        columns = self.columns()
-        found = []
-        for left, right in zip(columns, columns[1:]):
-            middle = (left.center[0] + right.center[0]) / 2
-            pads = [(side, p) for side in ("top", "bottom") for p in self.pads(side)
-                    if abs(p.center[0] - middle) < 0.1]
-            if len(pads) != 1:
-                raise ValueError(f"{self.name}: no single gate contact between columns at x = {middle:.3f}")
-            found.append(pads[0])
-        return found
-
     def track(self, side: str) -> tuple[float, float]:
         h = self.mos.half_height
         if side == "upper":
             return (self.y + TRACK_LOW, self.y + h - TRACK_LOW)
         return (self.y - h + TRACK_LOW, self.y - TRACK_LOW)
-
-    def strip(self, side: str) -> Box:
-        columns = self.columns()
-        y1, y2 = self.track(side)
-        return Box(columns[0].x1 - 0.05, y1, columns[-1].x2 + 0.05, y2)
 
 
 @dataclass
@@ -135,357 +115,370 @@ def row_nets(fingers: int, end: str, other: str) -> list[str]:
     return [end] + inner + [end]
 
 
-def wire_columns(plan: CellPlan, sub: Placed, nets: list[str], lower: str | None, upper: str | None) -> dict[str, Box]:
-    """Metal2 strips over the lower and upper halves, with via1 on the columns of each strip's net."""
+
+
+def finger_pads(sub: Placed, contacts: int) -> list[dict[str, Box]]:
+    """The gate contacts of each finger, left to right, by side. The generator contacts each
+    finger at `contacts` sides, 1 (alternating top and bottom) or 2."""
     columns = sub.columns()
-    if len(columns) != len(nets):
-        raise ValueError(f"{sub.name}: {len(columns)} columns for {len(nets)} nets")
-    strips = {}
-    for net, side in ((lower, "lower"), (upper, "upper")):
-        if net is None:
-            continue
-        strips[side] = plan.add("m2", sub.strip(side), net)
-        y1, y2 = sub.track(side)
-        for column, column_net in zip(columns, nets):
-            if column_net != net:
-                continue
-            xc = column.center[0]
-            # The column is narrower than the via, so metal1 is widened past both via ends.
-            plan.add("m1", Box(xc - 0.13, y1 - 0.05, xc + 0.13, y2 + 0.05), net)
-            plan.add("via1", Box(xc - 0.13, y1 + 0.05, xc + 0.13, y2 - 0.05), net)
-    return strips
+    found = []
+    for left, right in zip(columns, columns[1:]):
+        middle = (left.center[0] + right.center[0]) / 2
+        pads = {}
+        for side in ("top", "bottom"):
+            near = [p for p in sub.pads(side) if abs(p.center[0] - middle) < 0.1]
+            if len(near) > 1:
+                raise ValueError(f"{sub.name}: {len(near)} {side} gate contacts between columns at x = {middle:.3f}")
+            if near:
+                pads[side] = near[0]
+        if len(pads) != contacts:
+            raise ValueError(f"{sub.name}: {len(pads)} gate contacts between columns at x = {middle:.3f}, "
+                             f"expected {contacts}")
+        found.append(pads)
+    return found
 
 
-def tie_dummy(plan: CellPlan, sub: Placed, finger: int, net: str) -> Box:
-    """Joins a dummy finger's gate contact to the two columns beside it, so that every
-    terminal of the dummy is on one net."""
-    side, pad = sub.fingers()[finger]
-    columns = sub.columns()
-    left, right = columns[finger], columns[finger + 1]
-    if side == "bottom":
-        box = Box(left.x1, pad.y1, right.x2, left.y1 + 0.1)
-    else:
-        box = Box(left.x1, left.y2 - 0.1, right.x2, pad.y2)
-    return plan.add("m1", box, net)
-
-
-def gate_bars(plan: CellPlan, sub: Placed, dummies: set[int], net: str, reach: dict[str, float]) -> dict[str, Box]:
-    """A metal1 bar over the gate contacts of the real fingers on each side, drawn out to the
-    x given for that side in `reach`."""
-    bars = {}
-    for side in ("top", "bottom"):
-        pads = [p for i, (s, p) in enumerate(sub.fingers()) if s == side and i not in dummies]
-        if not pads:
-            continue
-        x1, x2 = min(p.x1 for p in pads), max(p.x2 for p in pads)
-        if side in reach:
-            x1, x2 = min(x1, reach[side]), max(x2, reach[side])
-        if side == "top":
-            y1 = min(p.y1 for p in pads)
-            box = Box(x1, y1, x2, y1 + BAR_HEIGHT)
-        else:
-            y2 = max(p.y2 for p in pads)
-            box = Box(x1, y2 - BAR_HEIGHT, x2, y2)
-        bars[side] = plan.add("m1", box, net)
-    return bars
-
-
-def free_side(sub: Placed, side: str) -> str:
-    """The end of the row device ('left' or 'right') with no dummy contact on the given side."""
-    fingers = sub.fingers()
-    if fingers[0][0] != side:
-        return "left"
-    if fingers[-1][0] != side:
-        return "right"
-    raise ValueError(f"{sub.name}: both dummies are contacted on the {side}")
-
-
-def tap_strip(plan: CellPlan, line: Box, contact: str, diffusion: str, net: str,
-              gaps: list[tuple[float, float]] = ()) -> None:
-    """Tap diffusion with local interconnect, strapped in metal1 with contacts at the kit's pitch
-    along its length, except across the gaps."""
-    plan.add(diffusion, line, net)
-    plan.add("li", line, net)
-    if line.width > line.height:
-        cut = Box(line.x1 + 0.2, line.y1, line.x2 - 0.2, line.y2)
-        pieces = [(cut.x1, cut.x2)]
-        for low, high in sorted(gaps):
-            pieces = [p for a, b in pieces for p in ((a, min(b, low)), (max(a, high), b)) if p[1] - p[0] > 0.6]
-        for a, b in pieces:
-            plan.add(contact, Box(a, cut.y1, b, cut.y2), net)
-            plan.add("mcon", Box(a, cut.y1, b, cut.y2), net)
-            plan.add("m1", Box(a - 0.1, line.y1 - 0.05, b + 0.1, line.y2 + 0.05), net)
-    else:
-        cut = Box(line.x1, line.y1 + 0.2, line.x2, line.y2 - 0.2)
-        plan.add(contact, cut, net)
-        plan.add("mcon", cut, net)
-        plan.add("m1", Box(line.x1 - 0.05, line.y1 - 0.1, line.x2 + 0.05, line.y2 + 0.1), net)
-
-
-def tap_ring(plan: CellPlan, ring: Box, contact: str, diffusion: str, net: str,
-             gaps: dict[str, list[tuple[float, float]]] | None = None) -> dict[str, Box]:
-    gaps = gaps or {}
-    half = TAP_WIDTH / 2
-    sides = {
-        "top": Box(ring.x1 - half, ring.y2 - half, ring.x2 + half, ring.y2 + half),
-        "bottom": Box(ring.x1 - half, ring.y1 - half, ring.x2 + half, ring.y1 + half),
-        "left": Box(ring.x1 - half, ring.y1 + half, ring.x1 + half, ring.y2 - half),
-        "right": Box(ring.x2 - half, ring.y1 + half, ring.x2 + half, ring.y2 - half),
-    }
-    for name, line in sides.items():
-        tap_strip(plan, line, contact, diffusion, net, gaps.get(name, []))
-    return sides
-
-
-def core(cells: dict[str, devices.Mos], plan: CellPlan, fingers: dict[str, int]) -> Floorplan:
-    floor = Floorplan(plan)
-    exits = floor.exits
-    m1a, m1b, mb1 = cells["M1a"], cells["M1b"], cells["MB1"]
-    m2a, m2b, mb2 = cells["M2a"], cells["M2b"], cells["MB2"]
-    m3_parts = sorted((name for name in cells if name.startswith("M3_")), key=lambda name: int(name[3:]))
-    if not m3_parts:
-        raise ValueError("M3: no row segments among the cells")
-    m3 = cells[m3_parts[0]]
-
-    # nmos rows: half, replica between its dummies, mirrored half
-    bar_n = max(p.y1 for p in m1a.top_pads) - m1a.column_centre + BAR_HEIGHT
-    pitch = 2 * bar_n + ROW_GAP
-    row1 = place_row(plan, [("M1a", m1a, 0.0, False), ("MB1", mb1, MIDDLE_GAP, False),
-                            ("M1b", m1b, MIDDLE_GAP, True)], 0.0)
-    row2 = place_row(plan, [("M2a", m2a, 0.0, False), ("MB2", mb2, MIDDLE_GAP, False),
-                            ("M2b", m2b, MIDDLE_GAP, True)], pitch)
-    floor.rows.update(row1)
-    floor.rows.update(row2)
-    y1, y2 = 0.0, pitch
-
-    # pmos row
-    cg_rail_y = (y2 + bar_n + 0.4, y2 + bar_n + 1.0)
-    out_bus_y = (cg_rail_y[1] + 0.8, cg_rail_y[1] + 2.8)
-    well_bottom = out_bus_y[1] + 1.2
-    bar_p = max(p.y1 for p in m3.top_pads) - m3.column_centre + BAR_HEIGHT
-    y3 = well_bottom + 1.5 + bar_p
-    row3 = place_row(plan, [(name, cells[name], SEGMENT_GAP if i else 0.0, False)
-                            for i, name in enumerate(m3_parts)], y3)
-    floor.rows.update(row3)
-    parts = [row3[name] for name in m3_parts]
-    first, last = parts[0], parts[-1]
-    well_top = y3 + bar_p + 1.5
-    well_ring = Box(first.bbox.x1 - WELL_MARGIN, well_bottom, last.bbox.x2 + WELL_MARGIN, well_top)
-
-    nmos_left = row1["M1a"].bbox.x1 - 2.0
-    nmos_right = row1["M1b"].bbox.x2 + 2.0
-    guard = Box(min(nmos_left - RING_MARGIN, well_ring.x1 - 2.5), y1 - bar_n - 2.0 - RING_MARGIN,
-                max(nmos_right + RING_MARGIN, well_ring.x2 + 2.5), well_top + 3.5)
-    floor.guard_ring, floor.well_ring = guard, well_ring
-
-    # row 1: source and drain strips
-    strips1, mb1_vss = wire_row(plan, row1, ("M1a", "M1b", "MB1"), int(fingers["M1"]), ("S", "A"),
-                                ["VSS", "VSS", "NB", "NB"], (None, "NB"))
-
-    s_bar = plan.add("m3", Box(strips1["M1a"]["lower"].x1, strips1["M1a"]["lower"].y1,
-                               strips1["M1b"]["lower"].x2, strips1["M1a"]["lower"].y2), "S")
-    a_bar = plan.add("m3", Box(strips1["M1a"]["upper"].x1, strips1["M1a"]["upper"].y1,
-                               strips1["M1b"]["upper"].x2, strips1["M1a"]["upper"].y2), "A")
-    plan.label("A", "m3", a_bar)
-    for name in ("M1a", "M1b"):
-        plan.add("via2", strips1[name]["lower"].grown(-0.05), "S")
-        plan.add("via2", strips1[name]["upper"].grown(-0.05), "A")
-    exits["S"] = s_bar
-
-    # row 1 gates: top bars out to the row ends, bottom bars in to the replica, joined by a metal2 rail
-    left, right, inner_left, inner_right, bars_a, bars_b = row_gates(plan, row1, ("M1a", "M1b"), "G1", 0.8)
-    bottom = bars_a["bottom"]
-    plan.add("m2", Box(left - 3.4, bottom.y1, right, bottom.y2), "G1")
-    for x in (left, right - CONNECTOR_WIDTH):
-        plan.add("m1", Box(x, bottom.y1, x + CONNECTOR_WIDTH, bars_a["top"].y2), "G1")
-        plan.add("via1", Box(x + 0.1, bottom.y1 + 0.09, x + CONNECTOR_WIDTH - 0.1, bottom.y2 - 0.09), "G1")
-    for bar in (bars_a["bottom"], bars_b["bottom"]):
-        via_row(plan, "via1", bar, "G1")
-    # The gate exit is a via array, since single cuts put about 14 ohm in series with M1's gate.
-    g1_exit = Box(left - 3.2, bottom.y1 - 1.6, left - 0.7, bottom.y2 - 0.1)
-    plan.patch(g1_exit, "m2", "m4", "G1")
-    exits["G1"] = g1_exit
-
-    # replica source straight down to the guard ring
-    plan.add("m1", Box(mb1_vss.x1, guard.y1, mb1_vss.x2, mb1_vss.y2), "VSS")
-
-    # row 2: source and drain strips
-    strips2, mb2_vb = wire_row(plan, row2, ("M2a", "M2b", "MB2"), int(fingers["M2"]), ("A", "OUT"),
-                               ["VB", "VB", "NB", "NB"], ("NB", None))
-
-    # bridges between the rows
-    for lower, upper in (("M1a", "M2a"), ("M1b", "M2b")):
-        a, b = strips1[lower]["upper"], strips2[upper]["lower"]
-        plan.add("m2", Box(max(a.x1, b.x1), a.y1, min(a.x2, b.x2), b.y2), "A")
-    nb_low = row1["MB1"].columns()[2:]
-    nb_high = row2["MB2"].columns()[2:]
-    nb = plan.add("m2", Box(max(nb_low[0].x1, nb_high[0].x1) - 0.05, row1["MB1"].track("upper")[0],
-                            min(nb_low[1].x2, nb_high[1].x2) + 0.05, row2["MB2"].track("lower")[1]), "NB")
-    plan.label("NB", "m2", nb)
-
-    # replica gate (VB) up to the replica cascode's drain, with its exit beside the replica
-    side, pad = row1["MB1"].fingers()[1]
-    if side != "top":
-        raise ValueError("MB1: the replica's gate must be contacted on top")
-    mid = pitch / 2
-    island_x1 = row1["MB1"].bbox.x1
-    vb_x = island_x1 - 0.9
-    plan.add("m1", Box(pad.x1, pad.y1, pad.x2, mid + 0.25), "VB")
-    plan.add("m1", Box(vb_x - 0.3, mid - 0.25, pad.x2, mid + 0.25), "VB")
-    plan.add("m1", Box(mb2_vb.x1, mid - 0.25, mb2_vb.x2, mb2_vb.y2), "VB")
-    plan.stack(vb_x, mid, "m1", "m4", "VB")
-    exits["VB"] = Box.around(vb_x, mid, 1.0)
-    plan.label("VB", "m1", Box(vb_x - 0.3, mid - 0.25, vb_x + 0.3, mid + 0.25))
-
-    # row 2 gates (CG): top bars out to the row ends, bottom bars in, all joined on a metal3 rail above
-    left2, right2, inner_left2, inner_right2, bars_a2, _ = row_gates(plan, row2, ("M2a", "M2b"), "CG", 0.7)
-    rail = plan.add("m3", Box(left2, cg_rail_y[0], right2 + 2.0, cg_rail_y[1]), "CG")
-    rail_y = rail.center[1]
-    for x in (left2 + CONNECTOR_WIDTH / 2, right2 - CONNECTOR_WIDTH / 2):
-        top_bar = bars_a2["top"]
-        plan.add("m1", Box(x - CONNECTOR_WIDTH / 2, top_bar.y1, x + CONNECTOR_WIDTH / 2, rail_y + 0.3), "CG")
-        plan.stack(x, rail_y, "m1", "m3", "CG")
-    for x in (inner_left2 - 0.15, inner_right2 + 0.15):
-        bar_y = bars_a2["bottom"].center[1]
-        plan.add("m1", Box(x - 0.25, bars_a2["bottom"].y1, x + 0.25, bars_a2["bottom"].y2), "CG")
-        plan.add("via1", Box(x - 0.13, bar_y - 0.13, x + 0.13, bar_y + 0.13), "CG")
-        plan.add("m2", Box(x - 0.25, bar_y - 0.25, x + 0.25, rail_y + 0.25), "CG")
-        plan.add("via2", Box(x - 0.17, rail_y - 0.17, x + 0.17, rail_y + 0.17), "CG")
-    side, pad = row2["MB2"].fingers()[1]
-    if side != "top":
-        raise ValueError("MB2: the replica cascode's gate must be contacted on top")
-    plan.add("m1", Box(pad.x1, pad.y1, pad.x2, rail_y + 0.3), "CG")
-    plan.stack(pad.center[0], rail_y, "m1", "m3", "CG")
-    cg_x = right2 + 1.5
-    plan.stack(cg_x, rail_y, "m3", "m4", "CG")
-    exits["CG"] = Box.around(cg_x, rail_y, 1.0)
-
-    # cascode and pmos drains to the output bus
-    bus = plan.add("m2", Box(row2["M2a"].bbox.x1, out_bus_y[0], well_ring.x2 - 1.0, out_bus_y[1]), "OUT")
-    for name in ("M2a", "M2b"):
-        strip = strips2[name]["upper"]
-        plan.add("m2", Box(strip.x1, strip.y1, strip.x2, bus.y2), "OUT")
-    exits["OUT"] = bus
-
-    # pmos row: segments cut on drain columns, dummies at the two ends of the row only
-    n3 = row_nets(int(fingers["M3"]) + 2, "VDD", "OUT")
-    offset = 0
-    strips3 = {"lower": [], "upper": []}
-    bars3 = {"top": [], "bottom": []}
-    left3 = first.bbox.x1 - 0.5 - CONNECTOR_WIDTH
-    right3 = last.bbox.x2 + 0.5 + CONNECTOR_WIDTH
-    if first.fingers()[0][0] != "bottom" or last.fingers()[-1][0] != "top":
-        raise ValueError("M3: the end dummies must be contacted at the bottom on the left and on top on the right")
-    for part in parts:
-        count = len(part.fingers())
-        nets = n3[offset:offset + count + 1]
-        offset += count
-        for side, box in wire_columns(plan, part, nets, "OUT", "VDD").items():
-            strips3[side].append(box)
-        dummies = ({0} if part is first else set()) | ({count - 1} if part is last else set())
-        for finger in sorted(dummies):
-            tie_dummy(plan, part, finger, "VDD")
-        reach = ({"top": left3} if part is first else {}) | ({"bottom": right3} if part is last else {})
-        for side, bar in gate_bars(plan, part, dummies, "G3", reach).items():
-            bars3[side].append(bar)
-    if offset != len(n3) - 1:
-        raise ValueError(f"M3: segments hold {offset} fingers, the row {len(n3) - 1}")
-    for side in ("top", "bottom"):
-        for left_bar, right_bar in zip(bars3[side], bars3[side][1:]):
-            plan.add("m1", Box(left_bar.x2, left_bar.y1, right_bar.x1, left_bar.y2), "G3")
-        bars3[side] = Box(bars3[side][0].x1, bars3[side][0].y1, bars3[side][-1].x2, bars3[side][0].y2)
-    for side in ("lower", "upper"):
-        boxes = strips3[side]
-        strips3[side] = plan.add("m2", Box(boxes[0].x1, boxes[0].y1, boxes[-1].x2, boxes[0].y2),
-                                 "OUT" if side == "lower" else "VDD")
-    # n-tap columns in the cuts, each joined to the VDD strip over it
-    y_low, y_high = first.columns()[0].y1 + 0.2, first.columns()[0].y2 - 0.2
-    track = first.track("upper")
-    for left_part, right_part in zip(parts, parts[1:]):
-        x = (left_part.bbox.x2 + right_part.bbox.x1) / 2
-        tap_strip(plan, Box(x - TAP_WIDTH / 2, y_low, x + TAP_WIDTH / 2, y_high), "nsc", "nsd", "VDD")
-        plan.add("via1", Box(x - 0.13, track[0] + 0.05, x + 0.13, track[1] - 0.05), "VDD")
-    lower = strips3["lower"]
-    plan.add("m2", Box(max(bus.x1, lower.x1), bus.y1, min(bus.x2, lower.x2), lower.y2), "OUT")
-
-    # G3 joins its two bars over the top of the well on metal3
-    rail3 = Box(well_ring.x1, well_top + 0.5, well_ring.x2, well_top + 1.1)
-    over = well_top + 2.0
-    g3_left = (left3 + CONNECTOR_WIDTH / 2, bars3["top"].center[1])
-    g3_right = (right3 - CONNECTOR_WIDTH / 2, bars3["bottom"].center[1])
-    for x, y in (g3_left, g3_right):
-        plan.stack(x, y, "m1", "m3", "G3")
-        plan.add("m3", Box(x - 0.3, y - 0.3, x + 0.3, over + 0.3), "G3")
-    plan.add("m3", Box(g3_left[0] - 0.3, over - 0.3, g3_right[0] + 0.3, over + 0.3), "G3")
-    plan.stack(*g3_left, "m3", "m4", "G3")
-    exits["G3"] = Box.around(*g3_left, 1.0)
-
-    # supply rail and well ties
-    vdd = plan.add("m2", Box(well_ring.x1 + 0.5, rail3.y1 - 1.6, well_ring.x2 - 0.5, rail3.y1 - 0.3), "VDD")
-    upper = strips3["upper"]
-    plan.add("m2", Box(upper.x1, upper.y1, upper.x2, vdd.y2), "VDD")
-    exits["VDD"] = vdd
-
-    # rings, the tap strip between the nmos rows and the well
-    gap = [(row1["MB1"].bbox.x1 - 1.8, row1["MB1"].bbox.x2 + 1.2)]
-    strip = Box(guard.x1, mid - TAP_WIDTH / 2, guard.x2, mid + TAP_WIDTH / 2)
-    tap_strip(plan, strip, "psc", "psd", "VSS", gap)
-    tap_ring(plan, guard, "psc", "psd", "VSS")
-    well_sides = tap_ring(plan, well_ring, "nsc", "nsd", "VDD")
-    # well ring to the supply rail, in metal1 over the width of the rail
-    top_side = well_sides["top"]
-    plan.add("m1", Box(vdd.x1, vdd.y1, vdd.x2, top_side.y2), "VDD")
-    via_row(plan, "via1", Box(vdd.x1, vdd.y1, vdd.x2, vdd.y2), "VDD")
-    plan.add("nwell", well_ring.grown(TAP_WIDTH / 2 + 0.4))
-    exits["VSS"] = guard
-    return floor
-
-
-def wire_row(plan: CellPlan, row: dict[str, Placed], names: tuple[str, str, str], fingers: int,
-             nets: tuple[str, str], replica_nets: list[str], replica_strips: tuple[str | None, str | None]
-             ) -> tuple[dict[str, dict[str, Box]], Box]:
-    """Source and drain strips of an NMOS row (two halves and the replica between them), with
-    every dummy finger tied. Returns the halves' strips and the tie of the replica's first dummy."""
-    first, second, replica = names
-    end, other = nets
-    columns = row_nets(fingers // 2 + 2, end, other)
-    strips = {name: wire_columns(plan, row[name], columns, end, other) for name in (first, second)}
-    wire_columns(plan, row[replica], replica_nets, *replica_strips)
-    for name in (first, second):
-        tie_dummy(plan, row[name], 0, end)
-        tie_dummy(plan, row[name], len(row[name].fingers()) - 1, end)
-    tie = tie_dummy(plan, row[replica], 0, replica_nets[0])
-    tie_dummy(plan, row[replica], 2, replica_nets[-1])
-    return strips, tie
-
-
-def row_gates(plan: CellPlan, row: dict[str, Placed], halves: tuple[str, str], net: str, inset: float):
-    """Gate bars of the two halves: the top bars out to the row's ends, the bottom bars in
-    towards the replica. Returns the four x positions they reach, then the bars of each half."""
-    first, second = halves
-    left = row[first].bbox.x1 - 0.5 - CONNECTOR_WIDTH
-    right = row[second].bbox.x2 + 0.5 + CONNECTOR_WIDTH
-    inner_left = row[first].bbox.x2 + inset
-    inner_right = row[second].bbox.x1 - inset
-    for name, expected in ((first, "left"), (second, "right")):
-        if free_side(row[name], "top") != expected:
-            raise ValueError(f"{name}: the top gate bar cannot reach the {expected} end of the row")
-    bars_a = gate_bars(plan, row[first], dummies_of(row[first]), net, {"top": left, "bottom": inner_left})
-    bars_b = gate_bars(plan, row[second], dummies_of(row[second]), net, {"top": right, "bottom": inner_right})
-    return left, right, inner_left, inner_right, bars_a, bars_b
-
-
-def dummies_of(sub: Placed) -> set[int]:
-    return {0, len(sub.fingers()) - 1}
-
-
-def via_row(plan: CellPlan, via: str, box: Box, net: str) -> None:
-    """A via strip inside a wire box, kept back from its ends and sides."""
-    inset = {"via1": 0.09, "via2": 0.1, "via3": 0.1, "mcon": 0.06}[via]
-    plan.add(via, Box(box.x1 + inset + 0.05, box.y1 + inset, box.x2 - inset - 0.05, box.y2 - inset), net)
-
-
-def spirals_from(design: dict, kit: dict | None = None) -> dict[str, SpiralCell]:
+def spirals_from(design: dict, kit: dict | None = None, keepout: float = KEEPOUT_UM) -> dict[str, SpiralCell]:
     spirals = model.design_spirals(kit or kits.load(design["kit"]), design)
-    return {name: SpiralCell(name, f"{design['cell']}_{name.lower()}", spirals[name], ORIENTS[name])
+    return {name: SpiralCell(name, f"{design['cell']}_{name.lower()}", spirals[name], ORIENTS[name], keepout)
             for name in ("Lg", "Ls", "Ld")}
+
+
+class Core(ABC):
+    """The transistor core on either kit: two NMOS rows (half, replica, mirrored half), the PMOS
+    row in segments above them, the guard and well rings, and an exit for every net. A kit's
+    subclass sets the sizes and draws what its transistor generator makes different: how the
+    gates are contacted and barred, how a dummy is tied, and how the gate nets leave the core."""
+
+    # sizes of the kit
+    contacts: int
+    bar_height: float
+    connector_width: float
+    connector_gap: float
+    row_gap: float
+    segment_gap: float
+    rail_gap: float
+    source_via_inset: float
+    replica_offset: float
+    exit_side: float
+    # top metal of the VB exit, the MIM plate's metal
+    exit_metal: str
+    # local interconnect and its contact over every tap, where the kit has them
+    local: tuple[str, str] | None
+    contact_inset: float
+    # (lower, upper) strip nets of each replica
+    replica_strips: dict[str, tuple[str | None, str | None]]
+    # contacts kept back from where the strip between the nmos rows meets the guard ring's sides
+    strip_end_gap: tuple[float, float] | None
+
+    def __init__(self, plan: CellPlan):
+        self.plan = plan
+        self.rules = plan.kit_rules()
+        self.metal1, self.metal2, self.metal3 = self.rules.metals[:3]
+
+    def finger_pads(self, sub: Placed) -> list[dict[str, Box]]:
+        return finger_pads(sub, self.contacts)
+
+    def bar(self, mos: devices.Mos) -> float:
+        """Height of the top gate bar's upper edge above the middle of the row."""
+        return max(p.y1 for p in mos.top_pads) - mos.column_centre + self.bar_height
+
+    def draw(self, cells: dict[str, devices.Mos], fingers: dict[str, int]) -> Floorplan:
+        plan = self.plan
+        metal1, metal2, metal3 = self.metal1, self.metal2, self.metal3
+        floor = Floorplan(plan)
+        exits = floor.exits
+        m1a, m1b, mb1 = cells["M1a"], cells["M1b"], cells["MB1"]
+        m2a, m2b, mb2 = cells["M2a"], cells["M2b"], cells["MB2"]
+        m3_parts = sorted((name for name in cells if name.startswith("M3_")), key=lambda name: int(name[3:]))
+        if not m3_parts:
+            raise ValueError("M3: no row segments among the cells")
+        m3 = cells[m3_parts[0]]
+
+        # nmos rows: half, replica between its dummies, mirrored half, each row as tall as its own fingers
+        bar_1, bar_2 = self.bar(m1a), self.bar(m2a)
+        pitch = bar_1 + bar_2 + self.row_gap
+        row1 = place_row(plan, [("M1a", m1a, 0.0, False), ("MB1", mb1, MIDDLE_GAP, False),
+                                ("M1b", m1b, MIDDLE_GAP, True)], 0.0)
+        row2 = place_row(plan, [("M2a", m2a, 0.0, False), ("MB2", mb2, MIDDLE_GAP, False),
+                                ("M2b", m2b, MIDDLE_GAP, True)], pitch)
+        floor.rows.update(row1)
+        floor.rows.update(row2)
+        mid = bar_1 + self.row_gap / 2
+
+        # pmos row above the output bus and the cascode gate rail
+        cg_rail_y = (pitch + bar_2 + self.rail_gap, pitch + bar_2 + self.rail_gap + RAIL_WIDTH)
+        out_bus_y = (cg_rail_y[1] + 0.8, cg_rail_y[1] + 2.8)
+        well_bottom = out_bus_y[1] + 1.2
+        bar_p = self.bar(m3)
+        y3 = well_bottom + 1.5 + bar_p
+        row3 = place_row(plan, [(name, cells[name], self.segment_gap if i else 0.0, False)
+                                for i, name in enumerate(m3_parts)], y3)
+        floor.rows.update(row3)
+        parts = [row3[name] for name in m3_parts]
+        first, last = parts[0], parts[-1]
+        left3 = first.bbox.x1 - self.connector_gap - self.connector_width
+        right3 = last.bbox.x2 + self.connector_gap + self.connector_width
+        well_top = y3 + bar_p + 1.5
+        well_x1, well_x2 = self.well_span(first, last, left3, right3)
+        well_ring = Box(well_x1 - WELL_MARGIN, well_bottom, well_x2 + WELL_MARGIN, well_top)
+
+        nmos_left = row1["M1a"].bbox.x1 - 2.0
+        nmos_right = row1["M1b"].bbox.x2 + 2.0
+        guard = Box(min(nmos_left - RING_MARGIN, well_ring.x1 - 2.5), -bar_1 - 2.0 - RING_MARGIN,
+                    max(nmos_right + RING_MARGIN, well_ring.x2 + 2.5), well_top + 3.5)
+        floor.guard_ring, floor.well_ring = guard, well_ring
+
+        # row 1: source and drain strips, joined in metal3 bars
+        wired1 = self.nmos_row(row1, ("M1a", "M1b", "MB1"), int(fingers["M1"]), ("S", "A"),
+                               ["VSS", "VSS", "NB", "NB"], self.replica_strips["MB1"], "G1")
+        strips1 = wired1["strips"]
+        s_bar = plan.add(metal3, Box(strips1["M1a"]["lower"].x1, strips1["M1a"]["lower"].y1,
+                                     strips1["M1b"]["lower"].x2, strips1["M1a"]["lower"].y2), "S")
+        a_bar = plan.add(metal3, Box(strips1["M1a"]["upper"].x1, strips1["M1a"]["upper"].y1,
+                                     strips1["M1b"]["upper"].x2, strips1["M1a"]["upper"].y2), "A")
+        plan.label("A", metal3, a_bar)
+        for name in ("M1a", "M1b"):
+            plan.add("via2", strips1[name]["lower"].grown(-self.source_via_inset), "S")
+            plan.add("via2", strips1[name]["upper"].grown(-self.source_via_inset), "A")
+        exits["S"] = s_bar
+
+        # row 1 gates (G1) out to their exit
+        exits["G1"] = self.g1_exit(row1, wired1)
+
+        # replica source straight down to the guard ring
+        drop = self.tie_drop(wired1["ties"][0])
+        plan.add(metal1, Box(drop.x1, guard.y1, drop.x2, drop.y2), "VSS")
+
+        # a bottom contact of the replica's gate, where the kit makes one, padded out
+        pad_bottom_contact(plan, self.finger_pads(row1["MB1"])[1], metal1, "VB")
+
+        # row 2: source and drain strips
+        wired2 = self.nmos_row(row2, ("M2a", "M2b", "MB2"), int(fingers["M2"]), ("A", "OUT"),
+                               ["VB", "VB", "NB", "NB"], self.replica_strips["MB2"], "CG")
+        strips2 = wired2["strips"]
+
+        # bridges between the rows
+        for lower, upper in (("M1a", "M2a"), ("M1b", "M2b")):
+            a, b = strips1[lower]["upper"], strips2[upper]["lower"]
+            plan.add(metal2, Box(max(a.x1, b.x1), a.y1, min(a.x2, b.x2), b.y2), "A")
+        nb_low = row1["MB1"].columns()[2:]
+        nb_high = row2["MB2"].columns()[2:]
+        nb = plan.add(metal2, Box(max(nb_low[0].x1, nb_high[0].x1) - 0.05, row1["MB1"].track("upper")[0],
+                                  min(nb_low[1].x2, nb_high[1].x2) + 0.05, row2["MB2"].track("lower")[1]), "NB")
+        plan.label("NB", metal2, nb)
+
+        # replica gate (VB) up to the replica cascode's drain, with its exit beside the replica
+        pads = self.finger_pads(row1["MB1"])[1]
+        if "top" not in pads:
+            raise ValueError("MB1: the replica's gate must be contacted on top")
+        pad = pads["top"]
+        drop = self.tie_drop(wired2["ties"][0])
+        vb_x = row1["MB1"].bbox.x1 - self.replica_offset
+        plan.add(metal1, Box(pad.x1, pad.y1, pad.x2, mid + 0.25), "VB")
+        plan.add(metal1, Box(vb_x - 0.3, mid - 0.25, pad.x2, mid + 0.25), "VB")
+        plan.add(metal1, Box(drop.x1, mid - 0.25, drop.x2, drop.y2), "VB")
+        plan.stack(vb_x, mid, metal1, self.exit_metal, "VB")
+        exits["VB"] = Box.around(vb_x, mid, self.exit_side)
+        plan.label("VB", metal1, Box(vb_x - 0.3, mid - 0.25, vb_x + 0.3, mid + 0.25))
+
+        # row 2 gates (CG) on the rail above the row, out to their exit
+        exits["CG"] = self.cg_exit(row2, wired2, cg_rail_y)
+
+        # cascode and pmos drains to the output bus
+        bus = plan.add(metal2, Box(row2["M2a"].bbox.x1, out_bus_y[0], well_ring.x2 - 1.0, out_bus_y[1]), "OUT")
+        for name in ("M2a", "M2b"):
+            strip = strips2[name]["upper"]
+            plan.add(metal2, Box(strip.x1, strip.y1, strip.x2, bus.y2), "OUT")
+        exits["OUT"] = bus
+
+        # pmos row: segments cut on drain columns, dummies at the two ends of the row only
+        n3 = row_nets(int(fingers["M3"]) + 2, "VDD", "OUT")
+        offset = 0
+        strips3 = {"lower": [], "upper": []}
+        bars3 = {"top": [], "bottom": []}
+        for part in parts:
+            count = len(part.columns()) - 1
+            nets = n3[offset:offset + count + 1]
+            offset += count
+            for side, box in self.wire_columns(part, nets, "OUT", "VDD").items():
+                strips3[side].append(box)
+            dummies = ({0} if part is first else set()) | ({count - 1} if part is last else set())
+            for finger in sorted(dummies):
+                self.tie_dummy(part, finger, "VDD")
+            reach = self.pmos_reach(part, part is first, part is last, left3, right3)
+            for side, bar in self.gate_bars(part, dummies, "G3", reach).items():
+                bars3[side].append(bar)
+        if offset != len(n3) - 1:
+            raise ValueError(f"M3: segments hold {offset} fingers, the row {len(n3) - 1}")
+        for side in ("top", "bottom"):
+            for left_bar, right_bar in zip(bars3[side], bars3[side][1:]):
+                plan.add(metal1, Box(left_bar.x2, left_bar.y1, right_bar.x1, left_bar.y2), "G3")
+            bars3[side] = Box(bars3[side][0].x1, bars3[side][0].y1, bars3[side][-1].x2, bars3[side][0].y2)
+        self.join_bars(bars3, left3, right3, "G3")
+        for side in ("lower", "upper"):
+            boxes = strips3[side]
+            strips3[side] = plan.add(metal2, Box(boxes[0].x1, boxes[0].y1, boxes[-1].x2, boxes[0].y2),
+                                     "OUT" if side == "lower" else "VDD")
+        # n-tap columns in the cuts, each joined to the VDD strip over it
+        y_low, y_high = first.columns()[0].y1 + 0.2, first.columns()[0].y2 - 0.2
+        track = first.track("upper")
+        for left_part, right_part in zip(parts, parts[1:]):
+            x = (left_part.bbox.x2 + right_part.bbox.x1) / 2
+            self.tap_strip(Box(x - TAP_WIDTH / 2, y_low, x + TAP_WIDTH / 2, y_high), "nsc", "nsd", "VDD")
+            plan.add("via1", Box(x - 0.13, track[0] + 0.05, x + 0.13, track[1] - 0.05), "VDD")
+        lower = strips3["lower"]
+        plan.add(metal2, Box(max(bus.x1, lower.x1), bus.y1, min(bus.x2, lower.x2), lower.y2), "OUT")
+
+        # pmos gates (G3) out to their exit
+        exits["G3"] = self.g3_exit(bars3, left3, right3, well_top)
+
+        # supply rail over the well ring's top side, and the well ties
+        vdd = plan.add(metal2, Box(well_ring.x1 + 0.5, well_top - 1.1, well_ring.x2 - 0.5, well_top + 0.2), "VDD")
+        upper = strips3["upper"]
+        plan.add(metal2, Box(upper.x1, upper.y1, upper.x2, vdd.y2), "VDD")
+        exits["VDD"] = vdd
+
+        # rings, the tap strip between the nmos rows and the well
+        gap = [(row1["MB1"].bbox.x1 - 1.8, row1["MB1"].bbox.x2 + 1.2)]
+        if self.strip_end_gap:
+            inside, outside = self.strip_end_gap
+            gap += [(guard.x1 - outside, guard.x1 + inside), (guard.x2 - inside, guard.x2 + outside)]
+        strip = Box(guard.x1, mid - TAP_WIDTH / 2, guard.x2, mid + TAP_WIDTH / 2)
+        self.tap_strip(strip, "psc", "psd", "VSS", gap)
+        self.tap_ring(guard, "psc", "psd", "VSS")
+        well_sides = self.tap_ring(well_ring, "nsc", "nsd", "VDD")
+        # well ring to the supply rail, in metal1 over the width of the rail
+        top_side = well_sides["top"]
+        plan.add(metal1, Box(vdd.x1, vdd.y1, vdd.x2, top_side.y2), "VDD")
+        self.via_row("via1", vdd, "VDD")
+        plan.add("nwell", well_ring.grown(TAP_WIDTH / 2 + 0.4))
+        exits["VSS"] = guard
+        return floor
+
+    def nmos_row(self, row: dict[str, Placed], names: tuple[str, str, str], fingers: int, nets: tuple[str, str],
+                 replica_nets: list[str], replica_strips: tuple[str | None, str | None], gate: str) -> dict:
+        """Source and drain strips of an NMOS row (two halves and the replica between them), with
+        every dummy finger tied. Returns the halves' strips and the ties of the replica's dummies."""
+        first, second, replica = names
+        end, other = nets
+        columns = row_nets(fingers // 2 + 2, end, other)
+        strips = {name: self.wire_columns(row[name], columns, end, other) for name in (first, second)}
+        self.wire_columns(row[replica], replica_nets, *replica_strips)
+        for name in (first, second):
+            last = len(row[name].columns()) - 2
+            self.tie_dummy(row[name], 0, end)
+            self.tie_dummy(row[name], last, end)
+        ties = {0: self.tie_dummy(row[replica], 0, replica_nets[0]),
+                2: self.tie_dummy(row[replica], 2, replica_nets[-1])}
+        return {"strips": strips, "ties": ties}
+
+    def wire_columns(self, sub: Placed, nets: list[str], lower: str | None, upper: str | None) -> dict[str, Box]:
+        """Metal2 strips over the lower and upper halves of a row device for the two nets given, each
+        with via1 on its own columns. Returns the strips by half."""
+        columns = sub.columns()
+        if len(columns) != len(nets):
+            raise ValueError(f"{sub.name}: {len(columns)} columns for {len(nets)} nets")
+        strips = {}
+        for net, side in ((lower, "lower"), (upper, "upper")):
+            if net is not None:
+                own = [column for column, column_net in zip(columns, nets) if column_net == net]
+                strips[side] = self.wire_strip(sub, columns, own, side, net)
+        return strips
+
+    def tap_strip(self, line: Box, contact: str, diffusion: str, net: str,
+                  gaps: list[tuple[float, float]] = ()) -> None:
+        """Tap diffusion strapped in metal1, with contacts at the kit's pitch along its length
+        except across the gaps."""
+        plan = self.plan
+        plan.add(diffusion, line, net)
+        if self.local:
+            plan.add(self.local[0], line, net)
+        inset = self.contact_inset
+        if line.width > line.height:
+            pieces = [(line.x1 + 0.2, line.x2 - 0.2)]
+            for low, high in sorted(gaps):
+                pieces = [p for a, b in pieces for p in ((a, min(b, low)), (max(a, high), b)) if p[1] - p[0] > 0.6]
+            for a, b in pieces:
+                cut = Box(a, line.y1 + inset, b, line.y2 - inset)
+                plan.add(contact, cut, net)
+                if self.local:
+                    plan.add(self.local[1], cut, net)
+                plan.add(self.metal1, Box(a - 0.1, line.y1 - 0.05, b + 0.1, line.y2 + 0.05), net)
+        else:
+            cut = Box(line.x1 + inset, line.y1 + 0.2, line.x2 - inset, line.y2 - 0.2)
+            plan.add(contact, cut, net)
+            if self.local:
+                plan.add(self.local[1], cut, net)
+            plan.add(self.metal1, Box(line.x1 - 0.05, line.y1 - 0.1, line.x2 + 0.05, line.y2 + 0.1), net)
+
+    def tap_ring(self, ring: Box, contact: str, diffusion: str, net: str) -> dict[str, Box]:
+        half = TAP_WIDTH / 2
+        sides = {
+            "top": Box(ring.x1 - half, ring.y2 - half, ring.x2 + half, ring.y2 + half),
+            "bottom": Box(ring.x1 - half, ring.y1 - half, ring.x2 + half, ring.y1 + half),
+            "left": Box(ring.x1 - half, ring.y1 + half, ring.x1 + half, ring.y2 - half),
+            "right": Box(ring.x2 - half, ring.y1 + half, ring.x2 + half, ring.y2 - half),
+        }
+        for line in sides.values():
+            self.tap_strip(line, contact, diffusion, net)
+        return sides
+
+    # what each kit draws its own way
+
+    @abstractmethod
+    def wire_strip(self, sub: Placed, columns: list[Box], own: list[Box], side: str, net: str) -> Box:
+        """A metal2 strip over one half of a row device, with via1 on the columns of its net (`own`).
+        Returns the strip."""
+
+    @abstractmethod
+    def tie_dummy(self, sub: Placed, finger: int, net: str):
+        """Joins a dummy finger's gate contacts to its diffusion, so that every terminal of the
+        dummy is on one net. Returns the ties."""
+
+    @abstractmethod
+    def tie_drop(self, ties) -> Box:
+        """The part of a replica dummy's ties that a metal1 drop runs from, straight down."""
+
+    @abstractmethod
+    def gate_bars(self, sub: Placed, dummies: set[int], net: str, reach: dict) -> dict[str, Box]:
+        """Metal1 bars over the gate contacts of the real fingers, by side, drawn out as far as
+        `reach` gives."""
+
+    @abstractmethod
+    def well_span(self, first: Placed, last: Placed, left: float, right: float) -> tuple[float, float]:
+        """Left and right x that the well ring keeps its margin from, given the pmos row's first
+        and last segments and how far its gate bars reach."""
+
+    @abstractmethod
+    def pmos_reach(self, part: Placed, at_left: bool, at_right: bool, left: float, right: float) -> dict:
+        """How far the gate bars of one pmos segment reach, for gate_bars."""
+
+    @abstractmethod
+    def join_bars(self, bars: dict[str, Box], left: float, right: float, net: str) -> None:
+        """Joins the pmos row's top and bottom gate bars at the row's ends, where the kit does."""
+
+    @abstractmethod
+    def g1_exit(self, row: dict[str, Placed], wired: dict) -> Box:
+        """M1's gates joined and taken to an exit. Returns the exit."""
+
+    @abstractmethod
+    def cg_exit(self, row: dict[str, Placed], wired: dict, rail_y: tuple[float, float]) -> Box:
+        """M2's and MB2's gates joined on a rail above row 2 and taken to an exit. Returns the exit."""
+
+    @abstractmethod
+    def g3_exit(self, bars: dict[str, Box], left: float, right: float, well_top: float) -> Box:
+        """The pmos gate bars taken to an exit. Returns the exit."""
+
+    @abstractmethod
+    def via_row(self, via: str, box: Box, net: str) -> None:
+        """A via strip inside a wire box, kept back from its ends and sides."""
+
+
+def pad_bottom_contact(plan: CellPlan, pads: dict[str, Box], metal1: str, net: str) -> None:
+    """Pads a finger's bottom gate contact out to the least metal1 area, where the generator
+    made one that no route reaches."""
+    if "bottom" in pads:
+        pad = pads["bottom"]
+        plan.add(metal1, Box(pad.x1, pad.y1 - 0.3, pad.x2, pad.y2), net)
+

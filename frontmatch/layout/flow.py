@@ -9,14 +9,13 @@ import jinja2
 
 from .. import kit as kits
 from ..paths import ROOT, TEMPLATES
-from . import assembly, assembly_sg13g2, devices, floorplan, lvs
+from . import assembly, devices, floorplan, lvs
 from . import spiral as spiral_plan
 from .extraction import check_gates, check_places, gates_on_contacts, resistance_with_capacitance, with_spirals
 from .floorplan import PORTS, RES_NETS, STANDIN_PORTS
 from .geometry import Rules
 
 # The plan of the top cell on each kit
-ASSEMBLIES = {"sky130": assembly, "sg13g2": assembly_sg13g2}
 LAYOUT_KEYS = ("magicrc", "netgen_setup", "generators", "parameters", "cells", "gds")
 GENERATED = ("mos", "mim", "resistor")
 
@@ -39,12 +38,6 @@ def kit_path(kit: dict, key: str) -> Path:
 
 def magicrc(kit: dict) -> Path:
     return kit_path(kit, "magicrc")
-
-
-def assembler(kit: dict):
-    if kit["name"] not in ASSEMBLIES:
-        raise ValueError(f"no layout plan for kit {kit['name']} (kits with one: {', '.join(ASSEMBLIES)})")
-    return ASSEMBLIES[kit["name"]]
 
 
 def environment() -> jinja2.Environment:
@@ -137,7 +130,7 @@ def probe(design: dict, kit: dict, folder: Path) -> tuple[dict, dict]:
 
 
 def render(design: dict, kit: dict, view: str, names: dict, geometry: dict) -> tuple[str, assembly.Layout]:
-    layout = assembler(kit).build(design, geometry, view, kit)
+    layout = assembly.build(design, geometry, view, kit)
     script = environment().get_template(f"layout_{kit['name']}.tcl.j2").render(
         cell=design["cell"], view=view, gencells=gencells(design, kit), names=names,
         generators=kit["layout"]["generators"],
@@ -146,6 +139,25 @@ def render(design: dict, kit: dict, view: str, names: dict, geometry: dict) -> t
                              - {net for pair in STANDIN_PORTS.values() for net in pair}),
     )
     return script, layout
+
+
+def read_back(design: dict, kit: dict, layout: assembly.Layout, gds: Path, folder: Path) -> Path:
+    """Reads the stand-in's GDS into a fresh Magic and extracts it for the LVS. Magic's database
+    joins the metals of a via box whether or not the box gets a cut in the GDS, so only the GDS
+    shows the open. Returns the flat LVS netlist."""
+    cell = design["cell"]
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(gds, folder / f"{cell}.gds")
+    if kit["layout"].get("gds_marks"):
+        add_marks(folder / f"{cell}.gds", kit["layout"]["gds_marks"], folder / "marks")
+    script = environment().get_template("layout_readback.tcl.j2").render(cell=cell, top=layout.top)
+    run_magic(script, folder, "readback", kit)
+    netlist = folder / f"{cell}_lvs.spice"
+    if not netlist.is_file():
+        raise RuntimeError(f"magic wrote no {netlist.name} in {folder}, see readback.log")
+    return netlist
 
 
 def build(design: dict, kit: dict | None = None, outdir: Path | None = None) -> dict:
@@ -189,11 +201,16 @@ def build(design: dict, kit: dict | None = None, outdir: Path | None = None) -> 
         add_inductors(outdir / f"{cell}.gds", layouts["drawn"].spirals.values(), kit, runs / "inductors")
 
     standin = runs / "standin"
-    for name in (f"{cell}_lvs.spice", f"{cell}_c.spice", f"{cell}_rc.spice"):
+    step("stand-in read back from its GDS for the LVS")
+    start = time.monotonic()
+    shutil.copy(read_back(design, kit, layouts["standin"], standin / f"{cell}.gds", runs / "readback"),
+                outdir / f"{cell}_standin.spice")
+    seconds["readback"] = time.monotonic() - start
+
+    for name in (f"{cell}_c.spice", f"{cell}_rc.spice"):
         if not (standin / name).is_file():
             raise RuntimeError(f"magic wrote no {name} in {standin}, see standin.log")
     step("extracted netlist with the spiral models")
-    shutil.copy(standin / f"{cell}_lvs.spice", outdir / f"{cell}_standin.spice")
     extracted = outdir / f"{cell}_extracted.spice"
     lumped = standin / f"{cell}_r_lumped_c.spice"
     check_places((standin / f"{cell}_flat.res.ext").read_text(), (standin / f"{cell}_flat.ext").read_text())

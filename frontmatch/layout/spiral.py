@@ -114,73 +114,14 @@ class SpiralCell:
         return points
 
 
-def draw(spiral: SpiralCell) -> CellPlan:
+def draw(spiral: SpiralCell, layers: dict) -> CellPlan:
+    """A spiral on the top metal, its underpass from the inner end on the metal below and a substrate
+    tap ring round its keep-out. `layers` names the kit's Magic layers: metal, underpass, via, tap (the
+    ring's layers in the order they are painted, each on the ring's line, its contacts or its strap),
+    contact_inset, and for an octagon marker and block."""
     plan = CellPlan(spiral.cell)
     w = spiral.width
     p1, p2 = spiral.terminals["p1"], spiral.terminals["p2"]
-
-    # pads
-    pad1 = plan.add("m5", Box.around(*p1, w))
-    pad2 = plan.add("m5", Box.around(*p2, w))
-    plan.label("p1", "m5", pad1, 1)
-    plan.label("p2", "m5", pad2, 2)
-
-    # substrate ring at the edge of the keep-out
-    ring_top = tap_ring(plan, spiral.ring_half, RING_GAP_UM)
-    plan.label("sub", "m1", ring_top, 3)
-
-    # turns
-    points = spiral.path()
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        plan.wire("m5", x1, y1, x2, y2, w)
-    plan.wire("m5", p1[0], p1[1], p1[0], spiral.half_side(0), w)
-
-    # underpass from the inner end
-    inner = points[-1]
-    plan.wire("m4", inner[0], inner[1], p2[0], p2[1], w)
-    plan.add("via4", Box.around(*inner, w - 0.4))
-    plan.add("via4", Box.around(*p2, w - 0.4))
-    return plan
-
-
-def tap_ring(plan: CellPlan, half: float, gap: float) -> Box:
-    """Substrate tap ring centred on the origin, opened at the middle of its lower side, and
-    strapped in metal1 with contacts along its length."""
-    top = None
-    sides = [
-        (-half, half, half, half),
-        (-half, -half, -half, half),
-        (half, -half, half, half),
-        (-half, -half, -gap / 2, -half),
-        (gap / 2, -half, half, -half),
-    ]
-    for x1, y1, x2, y2 in sides:
-        line = Box(x1, y1, x2, y2).grown(0.25)
-        contact = shortened(line, 0.3)
-        plan.add("li", line)
-        plan.add("psc", contact)
-        plan.add("psd", line)
-        plan.add("mcon", contact)
-        plan.add("m1", line.grown(0.05))
-        top = top or line
-    return top
-
-
-def shortened(line: Box, amount: float) -> Box:
-    if line.width > line.height:
-        return Box(line.x1 + amount, line.y1, line.x2 - amount, line.y2)
-    return Box(line.x1, line.y1 + amount, line.x2, line.y2 - amount)
-
-
-def draw_octagon(spiral: SpiralCell, layers: dict) -> CellPlan:
-    """An octagonal spiral on the top metal, its underpass from the inner end on the metal below and a
-    substrate tap ring round its keep-out. `layers` names the kit's Magic layers: metal, underpass,
-    via, tap_diffusion, tap_contact, tap_metal, marker and block."""
-    plan = CellPlan(spiral.cell)
-    w = spiral.width
-    p1, p2 = spiral.terminals["p1"], spiral.terminals["p2"]
-    path = spiral.octagon_path()
-    inner = path[-1]
 
     # pads
     pad1 = plan.add(layers["metal"], Box.around(*p1, w))
@@ -188,28 +129,58 @@ def draw_octagon(spiral: SpiralCell, layers: dict) -> CellPlan:
     plan.label("p1", layers["metal"], pad1, 1)
     plan.label("p2", layers["metal"], pad2, 2)
 
-    # substrate ring at the edge of the keep-out, and the keep-out itself
-    ring_top = substrate_ring(plan, spiral.ring_half, RING_GAP_UM, layers)
-    plan.label("sub", layers["tap_metal"], ring_top, 3)
-    keepout = Box.around(0.0, 0.0, 2 * (spiral.ring_half - MARKER_INSET_UM))
-    plan.add(layers["marker"], keepout)
-    plan.add(layers["block"], keepout)
+    # substrate ring at the edge of the keep-out
+    strap = substrate_ring(plan, spiral.ring_half, RING_GAP_UM, layers)
+    plan.label("sub", strap_layer(layers), strap, 3)
 
-    # turns, drawn as one wire along the centre line
-    plan.paths.append((layers["metal"], w, path))
-    plan.add(layers["metal"], Box.around(*inner, w))
-
-    # underpass from the inner end
-    plan.wire(layers["underpass"], inner[0], inner[1], p2[0], inner[1], w)
-    plan.wire(layers["underpass"], p2[0], inner[1], p2[0], p2[1], w)
+    # turns and the underpass from the inner end
+    if spiral.spiral.shape == "octagon":
+        inner = octagon_turns(plan, spiral, layers)
+    else:
+        inner = square_turns(plan, spiral, layers)
     plan.add(layers["via"], Box.around(*inner, w - 0.4))
     plan.add(layers["via"], Box.around(*p2, w - 0.4))
     return plan
 
 
+def square_turns(plan: CellPlan, spiral: SpiralCell, layers: dict) -> tuple[float, float]:
+    """Turns as straight wires, the lead up to p1, and the underpass straight from the inner end
+    to p2, which sits above it. Returns the inner end."""
+    w = spiral.width
+    p1, p2 = spiral.terminals["p1"], spiral.terminals["p2"]
+    points = spiral.path()
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        plan.wire(layers["metal"], x1, y1, x2, y2, w)
+    plan.wire(layers["metal"], p1[0], p1[1], p1[0], spiral.half_side(0), w)
+    inner = points[-1]
+    plan.wire(layers["underpass"], inner[0], inner[1], p2[0], p2[1], w)
+    return inner
+
+
+def octagon_turns(plan: CellPlan, spiral: SpiralCell, layers: dict) -> tuple[float, float]:
+    """The keep-out's marker and block, the turns as one wire along the centre line, and the
+    underpass across and then up to p2. Returns the inner end."""
+    w = spiral.width
+    p2 = spiral.terminals["p2"]
+    keepout = Box.around(0.0, 0.0, 2 * (spiral.ring_half - MARKER_INSET_UM))
+    plan.add(layers["marker"], keepout)
+    plan.add(layers["block"], keepout)
+    path = spiral.octagon_path()
+    inner = path[-1]
+    plan.paths.append((layers["metal"], w, path))
+    plan.add(layers["metal"], Box.around(*inner, w))
+    plan.wire(layers["underpass"], inner[0], inner[1], p2[0], inner[1], w)
+    plan.wire(layers["underpass"], p2[0], inner[1], p2[0], p2[1], w)
+    return inner
+
+
+def strap_layer(layers: dict) -> str:
+    return next(layer for layer, role in layers["tap"] if role == "strap")
+
+
 def substrate_ring(plan: CellPlan, half: float, gap: float, layers: dict) -> Box:
     """Substrate tap ring centred on the origin, opened at the middle of its lower side, with a
-    row of contacts along each side under a metal strap."""
+    row of contacts along each side under a metal strap. Returns the top side."""
     top = None
     sides = [
         (-half, half, half, half),
@@ -225,9 +196,9 @@ def substrate_ring(plan: CellPlan, half: float, gap: float, layers: dict) -> Box
             contact = Box(line.x1 + 0.3, line.y1 + inset, line.x2 - 0.3, line.y2 - inset)
         else:
             contact = Box(line.x1 + inset, line.y1 + 0.3, line.x2 - inset, line.y2 - 0.3)
-        plan.add(layers["tap_diffusion"], line)
-        plan.add(layers["tap_contact"], contact)
-        plan.add(layers["tap_metal"], line.grown(0.05))
+        shapes = {"line": line, "contact": contact, "strap": line.grown(0.05)}
+        for layer, role in layers["tap"]:
+            plan.add(layer, shapes[role])
         top = top or line
     return top
 

@@ -41,10 +41,9 @@ select top cell
 save {{ cell }}
 writeall force
 
-{%- if view == "drawn" %}
-
-# streams and abstract
+# streams{% if view == "drawn" %} and abstract{% endif %}
 gds write {{ cell }}.gds
+{%- if view == "drawn" %}
 lef write {{ cell }}
 {%- endif %}
 
@@ -52,11 +51,6 @@ lef write {{ cell }}
 extract do local
 extract all
 ext2spice lvs
-# The dummy fingers sit inside the transistor cells, so the LVS netlist is flat to let them be
-# found and dropped.
-ext2spice hierarchy off
-ext2spice subcircuits top on
-ext2spice -o {{ cell }}_lvs.spice
 ext2spice hierarchy off
 ext2spice subcircuits top on
 ext2spice format ngspice

@@ -44,13 +44,13 @@ A command that is not built yet still takes its options, but it writes nothing, 
 
 `front-match tables` sweeps each device in ngspice and writes build/KIT/tables/DEVICE.csv with ID, gm, gds, Cgg, gm/ID, ID/W, fT = gm/(2 pi Cgg) and gm/gds, and a plot beside it. It sweeps Vgs from 0 to VDD in 10 mV steps at four values of Vds and four lengths (kits/KIT.toml, section tables), at tt and 27 C unless `--corners` and `--temps` ask for more, and runs one ngspice process a core. Cgg comes from the gate current of a 1 MHz AC run at every point, because the models' own cgg operating-point value reads far below it. Each table is then checked at one bias point (shortest length, Vds = VDD/2, gm/ID near 12 S/A) against a second simulation, and the command exits 1 if a figure misses by more than 10 %. `size` reads the tables through `frontmatch.tables.Table`, which interpolates in length, Vds and gm/ID and refuses a point outside the table.
 
-`python -m frontmatch.losses --kit sky130 [--corner tt_27]` is the loss table of the RC extraction: it simulates the sp bench, then again with the extracted resistors of one net at a time shorted, and prints S21, S11, NF and the supply current of each run. `--ibias-feed L,R[,C]` adds a run with a bond wire on the IBIAS pin.
+`python -m frontmatch.losses --kit KIT [--corner tt_27]` is the loss table of the RC extraction: it simulates the sp bench, then again with the extracted resistors of one net at a time shorted, and prints S21, S11, NF and the supply current of each run. `--ibias-feed L,R[,C]` adds a run with a bond wire on the IBIAS pin.
 
-`python -m frontmatch.centring --kit sky130` centres the spirals and the tuning capacitors on the RC extraction: it searches on the extraction, writes the values into designs/sky130.toml, rebuilds the layout and repeats until the rebuild no longer moves Re(Zin) or the S21 peak, and fails after three passes or when the S21 peak lies at the edge of its sweep (1.0 to 2.2 GHz). `--once --netlist PATH` searches once on any netlist (the schematic, for example) without writing, `--measure [--netlist PATH]` only simulates the design file's values at the nine corners and prints them, and `--mirror VALUES_CSV` derives M1's finger count from a sign-off run's supply currents.
+`python -m frontmatch.centring --kit KIT` centres the spirals and the tuning capacitors on the RC extraction: it searches on the extraction, writes the values into designs/KIT.toml, rebuilds the layout and repeats until the rebuild no longer moves Re(Zin) or the S21 peak, and fails after three passes or when the S21 peak lies at the edge of its sweep (1.0 to 2.2 GHz). `--once --netlist PATH` searches once on any netlist (the schematic, for example) without writing, `--measure [--netlist PATH]` only simulates the design file's values at the nine corners and prints them, and `--mirror VALUES_CSV` derives M1's finger count from a sign-off run's supply currents.
 
 `python -m frontmatch.headroom --kit KIT [--corners LIST]` runs an op of the schematic at the corners of the limits file and prints Vds, Vdsat and their difference for M1, M2, M3 and the mirror, with the node voltages. It exits 1 when M1, M2 or M3 has less than 50 mV at a corner, and `--check` compares each figure at tt_27 with the node voltages and with the knee of a DC sweep of the same device.
 
-`front-match layout --kit KIT` writes the schematic netlist and the bench decks into build/KIT/, builds the layout in Magic into build/KIT/layout/, and runs the project's own LVS in Netgen and the spiral connectivity check on the GDS. It prints each step as it starts, and exits 1 when either check fails.
+`front-match layout --kit KIT` writes the schematic netlist and the bench decks into build/KIT/, builds the layout in Magic into build/KIT/layout/, and runs the project's own LVS in Netgen and the spiral connectivity check on the GDS. The own LVS reads the stand-in (spirals left out) back from the GDS that Magic writes for it, so a via box too small for a cut is an open there. The RC extraction that sign-off simulates is made from Magic's database of the same stand-in. It prints each step as it starts, and exits 1 when either check fails.
 
 `front-match signoff --kit KIT` runs `signoff run signoff/gps_lna_KIT.toml` and returns its exit code.
 

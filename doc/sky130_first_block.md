@@ -53,8 +53,9 @@ met5 sheet resistance with its temperature coefficient and resistor corner).
 
 `front-match layout --kit sky130` writes build/sky130/layout/gps_lna.gds, .mag and .lef from a
 Magic Tcl script rendered from frontmatch/templates/layout_sky130.tcl.j2, planned by
-frontmatch/layout/floorplan.py (the core) and assembly.py (the cell). The transistors come from
-the kit's Magic generators.
+frontmatch/layout/floorplan.py (the core) and assembly.py (the cell), which both kits share, with
+the SKY130 layers, sizes and generator steps in floorplan_sky130.py and assembly_sky130.py. The
+transistors come from the kit's Magic generators.
 
 ### Core
 
