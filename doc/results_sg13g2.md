@@ -1,7 +1,7 @@
 # gps_lna on SG13G2: sign-off figures
 
 Written by `python -m frontmatch.report` from the run `signoff run signoff/gps_lna_sg13g2.toml`
-(signoff 1.6c, verdict OPEN, build of commit 81de1e9 with uncommitted changes), on signoff's 'layout' netlist,
+(signoff 1.6c, verdict OPEN, build of commit b51e5a6), on signoff's 'layout' netlist,
 which is the configuration's `extracted` netlist where one is given.
 A blank cell is a figure that the run did not give.
 
