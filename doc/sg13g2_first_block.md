@@ -147,10 +147,10 @@ variables are held by the kit's bounds. The design file holds the values of pass
 
 ## Sign-off on the extraction
 
-`signoff run signoff/gps_lna_sg13g2.toml` on the extraction of the centred design ends SIGNOFF
-OPEN. DRC (the kit's KLayout deck), LEF and pex pass. All nine corners and the ten mismatch samples
-are in doc/results_sg13g2.md. The three corners of the issue, with the schematic's least Vds
-minus Vdsat beside them:
+`signoff run signoff/gps_lna_sg13g2.toml` on the extraction of the centred design (commit b51e5a6)
+ends SIGNOFF OPEN. DRC (the kit's KLayout deck), LEF and pex pass. All nine corners and the ten
+mismatch samples are in doc/results_sg13g2.md. Three of the corners, with the schematic's least
+Vds minus Vdsat beside them:
 
 | Corner | S11 | S21 | NF | K min | Largest delta | Supply current | Least Vds - Vdsat (schematic) |
 |---|---|---|---|---|---|---|---|
