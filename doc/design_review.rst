@@ -31,8 +31,13 @@ pending entry that holds it.
      - serious
      - The plan presents 50 to 75 ohm at OUT. The first SKY130 sizing presents about 147 ohm
        there for gain, which the 1.8 V stack may take, and the two-tone bench will drive -35 dBm.
-     - The p1db and twotone benches (pending rows gps_lna_*:spec:iip3_dbm and p1db_dbm). On
-       SG13G2 the headroom check comes with its first block.
+       On SG13G2 about 59 ohm sits at OUT, and ``python -m frontmatch.headroom`` prints the room
+       of every device at every corner: 76 mV below OUT at ss_0 against about 0.14 V of swing at
+       -20 dBm with 12 dB of gain, so P1dB is estimated near -25 dBm there
+       (designs/sg13g2.toml).
+     - The p1db and twotone benches (pending rows gps_lna_*:spec:iip3_dbm and p1db_dbm), and
+       tests/test_headroom.py (a margin just under and just over 50 mV, and the cross-check of
+       Vds and Vdsat against the node voltages and a DC sweep).
    * - R3
      - 50 uA into a 1:50 mirror gives 2.5 mA, and a small diode gives 6.6 to 8.5 % sigma of core
        current, so one seed in two to four fails idd_mc.
@@ -57,8 +62,14 @@ pending entry that holds it.
        cannot take the spirals (doc/sky130_first_block.md). The lvs item has a 'tool:' row, and
        the own stand-in LVS (spirals removed, terminals as ports) and the spiral connectivity
        check cover it.
-     - ``front-match layout`` on every CI run, tests/test_layout_sky130.py and
-       tests/test_spiral_nets.py. SG13G2 comes with its first block.
+       Seen on SG13G2: with the kit's inductor pins and name added to each spiral cell, signoff's
+       deck reads the spirals as inductor2 on the right nets but counts one turn for a spiral
+       drawn as one TopMetal2 path, so its lvs fails on nr_r and d only ('tool:' row,
+       doc/sg13g2_first_block.md). The own LVS now reads the stand-in back from its GDS, after it
+       had matched while three opens stood in the SG13G2 GDS.
+     - ``front-match layout`` on every CI run for both kits, tests/test_layout.py,
+       tests/test_layout_readback.py (a via box too small for a cut and a MIM plate too small for
+       its via, which must fail the own LVS) and tests/test_spiral_nets.py.
    * - R6
      - Below 0.5 GHz both ports are nearly lossless while S21 is -5 to +4 dB, so K falls to 0.49
        to 0.98 with large Rb and Rf.

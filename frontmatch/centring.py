@@ -155,15 +155,10 @@ def deck(kit: dict, design: dict, corner: dict, netlist_path: Path, models: Path
 
 
 def read_columns(path: Path, columns: int) -> numpy.ndarray:
-    if not path.is_file():
-        raise CentringError(f"ngspice wrote no {path.name}")
     try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise CentringError(f"{path.name}: {error}") from None
-    if data.shape[1] != columns or not numpy.isfinite(data).all():
-        raise CentringError(f"{path.name}: expected {columns} finite columns, got {data.shape[1]}")
-    return data
+        return ngspice.read_wrdata(path, columns)
+    except ngspice.SimulationError as error:
+        raise CentringError(str(error)) from None
 
 
 def figures_of(band: numpy.ndarray, wide: numpy.ndarray) -> Figures:

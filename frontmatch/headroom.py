@@ -293,14 +293,10 @@ def terminal_vds(point: Point, instance: Instance, corner: dict) -> float:
 
 
 def read_sweep(path: Path, sign: int) -> tuple[numpy.ndarray, numpy.ndarray]:
-    if not path.is_file():
-        raise HeadroomError(f"ngspice wrote no {path.name}")
     try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise HeadroomError(f"{path.name}: {error}") from None
-    if data.shape[1] != 2 or len(data) < 10 or not numpy.isfinite(data).all():
-        raise HeadroomError(f"{path.name}: expected two finite columns of at least ten rows")
+        data = ngspice.read_wrdata(path, 2, least_rows=10)
+    except ngspice.SimulationError as error:
+        raise HeadroomError(str(error)) from None
     return sign * data[:, 0], -sign * data[:, 1]
 
 

@@ -6,6 +6,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+import numpy
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
@@ -92,3 +94,18 @@ def run_many(jobs: list[tuple[str, str, Path]], kit: dict | None = None, workers
             logs[label] = log
             progress(f"  {done}/{len(jobs)} {label} ({seconds:.1f} s)")
     return logs
+
+
+def read_wrdata(path: Path, columns: int, least_rows: int = 1) -> numpy.ndarray:
+    """A wrdata file of finite numbers with the given number of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"ngspice wrote no {path.name}")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path.name}: {error}") from None
+    if data.shape[1] != columns or len(data) < least_rows or not numpy.isfinite(data).all():
+        raise SimulationError(f"{path.name}: expected {columns} finite columns of at least {least_rows} rows, "
+                              f"got {data.shape[1]} columns of {len(data)}")
+    return data

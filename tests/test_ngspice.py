@@ -41,3 +41,23 @@ def test_runs_need_their_own_folders(tmp_path):
 def test_an_unreadable_figure_fails():
     with pytest.raises(ngspice.SimulationError, match="unreadable"):
         ngspice.figures("nf_sp_db = 3.6.1\n")
+
+
+@pytest.mark.parametrize("text, columns, rows, message", [
+    ("1 2\n3 4\n", 3, 1, "expected 3 finite columns"),
+    ("1 2\n", 2, 2, "of at least 2 rows"),
+    ("1 nan\n", 2, 1, "finite"),
+    ("1 x\n", 2, 1, "could not convert"),
+])
+def test_wrdata_reader_refuses_a_broken_file(tmp_path, text, columns, rows, message):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(ngspice.SimulationError, match=message):
+        ngspice.read_wrdata(path, columns, least_rows=rows)
+
+
+def test_wrdata_reader(tmp_path):
+    (tmp_path / "data.txt").write_text(" 1.0e9  2.5\n 2.0e9 -3.5\n")
+    assert ngspice.read_wrdata(tmp_path / "data.txt", 2, least_rows=2).tolist() == [[1e9, 2.5], [2e9, -3.5]]
+    with pytest.raises(ngspice.SimulationError, match="wrote no absent.txt"):
+        ngspice.read_wrdata(tmp_path / "absent.txt", 2)

@@ -257,19 +257,28 @@ print("marked cells:", added)
 def add_marks(gds: Path, marks: list[dict], folder: Path) -> int:
     """Draws a marker layer over a layer of every cell whose name starts with a prefix, in the GDS
     that Magic wrote. Returns the number of cells marked."""
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "marks.py"
-    script.write_text(MARKS_SCRIPT)
     entries = ";".join(f"{mark['cells']}:{mark['over'][0]}/{mark['over'][1]}:{mark['mark'][0]}/{mark['mark'][1]}"
                        for mark in marks)
-    command = ["klayout", "-b", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"marks={entries}"]
-    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "marks.log").write_text(result.stdout + result.stderr)
-    found = re.search(r"^marked cells: (\d+)$", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or found is None:
-        raise RuntimeError(f"marking the GDS failed, see {folder / 'marks.log'}")
-    if int(found[1]) == 0:
+    count = run_klayout(MARKS_SCRIPT, "marks", folder, {"gds": gds, "marks": entries}, "marked cells",
+                        "marking the GDS")
+    if count == 0:
         raise RuntimeError(f"no cell of {gds.name} matched the marks {entries}")
+    return count
+
+
+def run_klayout(script: str, name: str, folder: Path, values: dict, counted: str, what: str) -> int:
+    """Runs a KLayout Python script in batch mode and returns the count it prints as 'COUNTED: N'."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.py"
+    path.write_text(script)
+    command = ["klayout", "-b", "-r", str(path)] + [word for key, value in values.items()
+                                                     for word in ("-rd", f"{key}={value}")]
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    found = re.search(rf"^{re.escape(counted)}: (\d+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or found is None:
+        raise RuntimeError(f"{what} failed, see {log}")
     return int(found[1])
 
 
@@ -307,16 +316,10 @@ def add_inductors(gds: Path, spirals, kit: dict, folder: Path) -> int:
     device = kit["devices"]["inductor"]
     wanted = {spiral.cell: [[*layers[role], text, *box.as_list()] for role, text, box in spiral_plan.recognition(spiral, device)]
               for spiral in spirals}
-    script, shapes = folder / "inductors.py", folder / "inductors.json"
-    script.write_text(INDUCTORS_SCRIPT)
+    shapes = folder / "inductors.json"
     shapes.write_text(json.dumps(wanted, indent=1) + "\n")
-    command = ["klayout", "-b", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"shapes={shapes}"]
-    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "inductors.log").write_text(result.stdout + result.stderr)
-    found = re.search(r"^inductor shapes: (\d+)$", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or found is None:
-        raise RuntimeError(f"adding the inductor pins to the GDS failed, see {folder / 'inductors.log'}")
-    return int(found[1])
+    return run_klayout(INDUCTORS_SCRIPT, "inductors", folder, {"gds": gds, "shapes": shapes}, "inductor shapes",
+                       "adding the inductor pins to the GDS")
 
 
 def geometry_facts(layout: assembly.Layout, kit: dict) -> dict:
