@@ -184,7 +184,7 @@ def test_tiny_extraction_shares_a_resistor_body_between_its_nets(kit):
     text = extraction.resistance_with_capacitance(case("extraction_sg13g2_rc.spice"), case("extraction_sg13g2_c.spice"),
                                                   "gps_lna_flat", RES_NETS)
     capacitors = {tuple(line.split()[1:3]): line.split()[3] for line in text.splitlines() if line.startswith("CW")}
-    # by hand: 0.05348 fF from each end to the body becomes 0.02674 fF end to end, twice, and the
+    # expected: 0.05348 fF from each end to the body becomes 0.02674 fF end to end, twice, and the
     # body's 0.5 pF to VSS goes half to each end
     assert capacitors == {("G1", "S"): "12.5f", ("G1", "VB"): "2.674e-17", ("VB", "G1"): "2.674e-17",
                           ("VB", "VSS"): "2.5e-13", ("G1", "VSS"): "2.5e-13"}

@@ -15,7 +15,7 @@ from .extraction import check_gates, check_places, gates_on_contacts, resistance
 from .floorplan import PORTS, RES_NETS, STANDIN_PORTS
 from .geometry import Rules
 
-# The plan of the top cell on each kit
+# what the flow reads from the kit's [layout] section
 LAYOUT_KEYS = ("magicrc", "netgen_setup", "generators", "parameters", "cells", "gds")
 GENERATED = ("mos", "mim", "resistor")
 

@@ -103,7 +103,7 @@ Metal5, top plates and their straps on TopMetal1, the spirals and the RF straps 
 
 The generator contacts every finger at both ends, so each NMOS row has a gate bar above and below.
 Magic writes no TopVia2 cut into a box under 1.9 um a side although its own extraction joins the two
-metals, so the plan refuses such a box. The first build had two of them, which left the Ls ground
+metals, so the layout planner refuses such a box. The first build had two of them, which left the Ls ground
 terminal and OUT open in the GDS.
 
 ### Spirals
@@ -133,7 +133,7 @@ extraction (20 batches a pass, 4 parallel runs):
 
 The first pass started from the values of an earlier search on the extraction. Two earlier runs
 did not finish: one stopped in its rebuild on the RFIN label (doc/design_review.rst, L14), and one
-was stopped by hand when the least MIM side changed (L13). In the run above the loop's own rebuild
+was stopped when the least MIM side changed (L13). In the run above the loop's own rebuild
 after pass 2 failed, because the own LVS's read-back from the GDS was merged into the working tree
 while the loop ran with the older flow loaded. The rebuild and the measurement after pass 2 were
 then made with `front-match layout --kit sg13g2` and `python -m frontmatch.centring --kit sg13g2
