@@ -214,3 +214,7 @@ A sign-off run of the three benches at nine corners and ten mismatch samples tak
 wall time on this machine. At 3 ms a step, the short forms of review finding R15 (about 15,000
 two-tone and 64,000 p1db steps a corner) would take about 4 minutes a corner, or 36 minutes for
 nine corners on one core, so on SG13G2 too the bench issue must shorten the p1db form.
+
+`.ci/run` on a clean clone of commit 3ca2074 (an empty HOME, 8 cores) ran the tests, built both
+kits' layouts and ran both sign-off runs side by side in 347 s in all, of which the tests took
+248 s, against the 60 minute limit. The two sign-off runs took about 35 s together.
