@@ -217,4 +217,4 @@ nine corners on one core, so on SG13G2 too the bench issue must shorten the p1db
 
 `.ci/run` on a clean clone of commit 3ca2074 (an empty HOME, 8 cores) ran the tests, built both
 kits' layouts and ran both sign-off runs side by side in 347 s in all, of which the tests took
-248 s, against the 60 minute limit. The two sign-off runs took about 35 s together.
+248 s, and the two layouts and the two sign-off runs the other 99 s, against the 60 minute limit.
