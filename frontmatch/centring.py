@@ -79,14 +79,12 @@ def sized(parameter: str, match: re.Match) -> str:
     return f"{match.group(1)}{{{parameter}{scale}}}"
 
 
-def parametrize(text: str, design: dict, kit: dict | None = None) -> str:
+def parametrize(text: str, design: dict, kit: dict) -> str:
     """The netlist with each spiral's outer diameter and each tuning capacitor's side as a
     parameter. A capacitor is known by the nets of its plates, so that the schematic (one line
     a capacitor) and the extraction (one line a unit, on subnodes such as G1.t3) read alike.
     Sizes with a micron suffix (SG13G2 writes d=300u) take the parameter in metres."""
-    devices = (kit or {}).get("devices", {})
-    inductor = devices.get("inductor", "inductor")
-    mim = devices.get("mim", "cap_mim")
+    inductor, mim = kit["devices"]["inductor"], kit["devices"]["mim"]
     text = re.sub(r"\n\+\s*", " ", text)
     lines = text.splitlines()
     by_nets = {}

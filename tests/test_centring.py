@@ -16,8 +16,13 @@ def design(sky130):
     return design_file.load(sky130)
 
 
-def test_parametrize_names_every_centred_passive(design):
-    text = centring.parametrize((CASES / "centring_netlist.spice").read_text(), design)
+@pytest.fixture
+def parametrize(sky130):
+    return lambda text, design: centring.parametrize(text, design, sky130)
+
+
+def test_parametrize_names_every_centred_passive(design, parametrize):
+    text = parametrize((CASES / "centring_netlist.spice").read_text(), design)
     assert f".param p_lg={design['spiral']['Lg']['outer_um']:.6g}" in text
     assert f".param p_co={design['cap']['Co']['width_um']:.6g}" in text
     assert "XLd OUT T VSS inductor w=12.8 s=2.0 d={p_ld} nr_r=4" in text
@@ -26,22 +31,22 @@ def test_parametrize_names_every_centred_passive(design):
     assert "X7 T VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25" in text, "Cb is not centred"
 
 
-def test_parametrize_refuses_a_netlist_without_a_spiral(design):
+def test_parametrize_refuses_a_netlist_without_a_spiral(design, parametrize):
     text = (CASES / "centring_netlist.spice").read_text().replace("XLs S VSS VSS inductor", "RLs S VSS")
     with pytest.raises(centring.CentringError, match="p_ls"):
-        centring.parametrize(text, design)
+        parametrize(text, design)
 
 
-def test_parametrize_refuses_garbled_capacitor_lines(design):
+def test_parametrize_refuses_garbled_capacitor_lines(design, parametrize):
     text = (CASES / "centring_netlist.spice").read_text().replace("l=9 w=9", "l=9 w=nine")
     with pytest.raises(centring.CentringError, match="readable w and l"):
-        centring.parametrize(text, design)
+        parametrize(text, design)
 
 
-def test_parametrize_knows_capacitors_by_their_nets_not_their_side(design):
+def test_parametrize_knows_capacitors_by_their_nets_not_their_side(design, parametrize):
     text = (CASES / "centring_netlist.spice").read_text().replace("X7 T VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25",
                                                                   "X7 T VSS sky130_fd_pr__cap_mim_m3_1 l=26.8 w=26.8")
-    text = centring.parametrize(text, design)
+    text = parametrize(text, design)
     assert "X7 T VSS sky130_fd_pr__cap_mim_m3_1 l=26.8 w=26.8" in text
     assert "X6 OUT RFOUT sky130_fd_pr__cap_mim_m3_1 l={p_co} w={p_co}" in text
 
