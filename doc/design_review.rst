@@ -4,10 +4,10 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it and got only the
 requirements and the plan (rows R1 to R12). The amended plan was reviewed again in the same way
 after the first SKY130 block (R13 to R18) and after both first blocks (R19 to R24). Rows S1 and S2
-came from a reading of the plan and the specification, and the L rows from the layout work of the
-first blocks. Each row gives the failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. Where the covering work is not built yet, the row names the
-pending entry that holds it.
+came from a reading of the plan and the specification, S3 from a crossing run made outside the
+project, and the L rows from the layout work of the first blocks. Each row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it. Where the
+covering work is not built yet, the row names the pending entry that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +143,12 @@ pending entry that holds it.
      - The geometry check measures the outer diameter too, with a case that has only the
        diameter wrong.
      - Not built yet (front-match:layout:geometry_check).
+   * - S3
+     - Fast transistors with slow passives at 100 C miss S21 of 12 dB on the SKY130 extraction.
+       The locked grid pairs fast transistors only with fast passives.
+     - serious
+     - None: listed as failing, as the requirements allow.
+     - front-match:crossings:sky130.
    * - R15
      - The short transient benches may not fit CI after the RF layout pass, because taps at
        pitch, one node a place and gates on their own nodes add nodes to the extraction.

@@ -41,6 +41,15 @@ def spread(values: dict, row: str, netlist: str) -> tuple[int, float, float] | N
     return len(samples), min(samples), max(samples)
 
 
+def sample_corner(values: dict, netlist: str) -> str | None:
+    """The corner of the mismatch samples, read from the 'where' field, such as 'tt_27 sample 3'."""
+    corners = {where.split(" sample ")[0] for (name, where, source) in values
+               if name in MISMATCH and source == netlist and " sample " in where}
+    if len(corners) > 1:
+        raise ReportError(f"mismatch samples at more than one corner: {', '.join(sorted(corners))}")
+    return corners.pop() if corners else None
+
+
 def write(name: str, kit: str, kit_label: str, out: Path) -> None:
     folder = ROOT / "build" / "signoff" / name
     report = json.loads((folder / "report.json").read_text())
@@ -57,6 +66,9 @@ def write(name: str, kit: str, kit_label: str, out: Path) -> None:
         "which is the configuration's `extracted` netlist where one is given.",
         "Figures have five significant digits, as signoff prints them in its table.",
         "A blank cell is a figure that the run did not give.",
+        "Every figure is taken at the cell's pins with VSS as an ideal ground, VDD an ideal supply and",
+        "100 uA from an ideal source into IBIAS. Inductance in the VSS return adds to Ls and costs gain",
+        "and stability margin.",
         "",
         "| Figure | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
@@ -68,7 +80,9 @@ def write(name: str, kit: str, kit_label: str, out: Path) -> None:
             cells.append("" if value is None else f"{value:.5g}")
         lines.append(f"| {row} | " + " | ".join(cells) + " |")
 
-    lines += ["", "Mismatch samples of the same run, least and greatest:", "",
+    corner = sample_corner(values, netlist)
+    heading = "Mismatch samples of the same run" + (f" at {corner}" if corner else " (the run gave none)")
+    lines += ["", heading + ", least and greatest:", "",
               "| Figure | Samples | Least | Greatest |", "|---|---|---|---|"]
     for row in MISMATCH:
         found = spread(values, row, netlist)

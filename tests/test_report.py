@@ -162,3 +162,44 @@ def test_report_keeps_five_significant_digits(signoff_run, tmp_path):
     assert s21[report.CORNERS.index("fs_100")] == "8.8064"
     assert s21[report.CORNERS.index("tt_27")] == "10"
     assert cells(text, "idd_mc") == ["2", "4.5879", "5.6657"]
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "ss_100"])
+def test_mismatch_heading_names_the_corner_of_the_samples(signoff_run, tmp_path, corner):
+    (signoff_run / "spec" / "values.csv").write_text("\n".join([
+        "row,where,value,unit,netlist",
+        "s21_db,tt_27,13.5,dB,extracted",
+        f"s21_mc,{corner} sample 1,13.2,dB,extracted",
+        f"s21_mc,{corner} sample 2,13.7,dB,extracted",
+        "s21_mc,ff_0 sample 1,14.0,dB,schematic",
+    ]) + "\n")
+    out = tmp_path / "results.md"
+    assert report.main(["--name", "gps_lna_sky130", "--kit", "sky130", "--kit-label", "SKY130", "--out", str(out)]) == 0
+    assert f"Mismatch samples of the same run at {corner}, least and greatest:" in out.read_text()
+
+
+def test_mismatch_heading_without_samples_names_no_corner(signoff_run, tmp_path):
+    (signoff_run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ns21_db,tt_27,13.5,dB,extracted\n")
+    out = tmp_path / "results.md"
+    assert report.main(["--name", "gps_lna_sky130", "--kit", "sky130", "--kit-label", "SKY130", "--out", str(out)]) == 0
+    assert "Mismatch samples of the same run (the run gave none), least and greatest:" in out.read_text()
+
+
+def test_mismatch_samples_at_two_corners_fail(signoff_run, tmp_path, capsys):
+    (signoff_run / "spec" / "values.csv").write_text("\n".join([
+        "row,where,value,unit,netlist",
+        "s21_mc,tt_27 sample 1,13.2,dB,extracted",
+        "nf_mc,ss_100 sample 1,3.4,dB,extracted",
+    ]) + "\n")
+    out = tmp_path / "results.md"
+    assert report.main(["--name", "gps_lna_sky130", "--kit", "sky130", "--kit-label", "SKY130", "--out", str(out)]) == 2
+    assert not out.exists()
+    assert "more than one corner: ss_100, tt_27" in capsys.readouterr().err
+
+
+def test_figures_name_the_ideal_ground(signoff_run, tmp_path):
+    out = tmp_path / "results.md"
+    assert report.main(["--name", "gps_lna_sky130", "--kit", "sky130", "--kit-label", "SKY130", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "with VSS as an ideal ground" in text
+    assert text.index("with VSS as an ideal ground") < text.index("| Figure |")

@@ -6,7 +6,7 @@ the gain budget on the schematic, the finger count of the mirror, the centring o
 the extraction with the layout rebuilt after each trim, and a second pass on the layout and the
 finger width. After the first three, S21 still missed 12 dB at the four 100 C corners by up to
 0.59 dB. After the second pass, `signoff run` on the extraction meets S21 at every corner and over
-the ten mismatch samples (gps_lna on SKY130: sign-off figures), and the S21 row has left
+the ten mismatch samples at tt_27 (gps_lna on SKY130: sign-off figures), and the S21 row has left
 signoff/pending.
 
 ## The centring tool

@@ -5,10 +5,10 @@ designs/sky130.toml through layout, our own RC extraction and `signoff run`. The
 lost most of its gain in wire resistance. The RF layout pass described here rebuilt the layout
 around the RF currents and fixed two faults of the extraction. On the extraction of the pass
 (commit e593077) the block met S11, NF, stability and supply current at all nine corners and
-over mismatch, and the area goal, but missed S21 at every corner. The gain budget, the mirror's
-finger count, the centring on the extraction and a second layout pass that closed S21 are in
-gps_lna on SKY130: gain budget and centring on the RC extraction, and the latest sign-off figures
-in gps_lna on SKY130: sign-off figures. The figures in this note are those of the commits it
+over mismatch at tt_27, and the area goal, but missed S21 at every corner. The gain budget, the
+mirror's finger count, the centring on the extraction and a second layout pass that closed S21 are
+in gps_lna on SKY130: gain budget and centring on the RC extraction, and the latest sign-off
+figures in gps_lna on SKY130: sign-off figures. The figures in this note are those of the commits it
 names.
 
 ## Circuit
@@ -17,6 +17,10 @@ M1 (NMOS) and M3 (PMOS) share the core current, and M2 is the cascode that carri
 to OUT. The input goes through Lg to node G, which drives M1's gate through C1 and M3's gate
 through C3. Ls degenerates M1's source. Ld, with Ct and the device capacitance, tunes OUT, and Cb
 bypasses its far end (T) to ground. Co couples OUT to RFOUT.
+
+Every simulated figure in this note and in gps_lna on SKY130: sign-off figures is taken at the
+cell's pins with VSS as an ideal ground. Ls returns through the VSS pin (section Cell), so
+inductance in the VSS return adds to Ls and costs gain and stability margin.
 
 The bias comes from a 100 uA reference current into IBIAS, fed from off the chip, and a
 low-voltage cascode mirror. MB1 is one finger of the same device as M1, so the mirror ratio is
