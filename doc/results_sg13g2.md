@@ -1,10 +1,13 @@
 # gps_lna on SG13G2: sign-off figures
 
 Written by `python -m frontmatch.report` from the run `signoff run signoff/gps_lna_sg13g2.toml`
-(signoff 1.6c, verdict OPEN, build of commit f094182), on signoff's 'layout' netlist,
+(signoff 1.6c, verdict OPEN, build of commit f7d034a), on signoff's 'layout' netlist,
 which is the configuration's `extracted` netlist where one is given.
 Figures have five significant digits, as signoff prints them in its table.
 A blank cell is a figure that the run did not give.
+Every figure is taken at the cell's pins with VSS as an ideal ground, VDD an ideal supply and
+100 uA from an ideal source into IBIAS. Inductance in the VSS return adds to Ls and costs gain
+and stability margin.
 
 | Figure | tt_27 | ss_0 | ss_100 | ff_0 | ff_100 | sf_0 | sf_100 | fs_0 | fs_100 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -17,7 +20,7 @@ A blank cell is a figure that the run did not give.
 | delta_max | 0.89312 | 0.88768 | 0.89035 | 0.89969 | 0.89998 | 0.89338 | 0.89467 | 0.89257 | 0.89394 |
 | idd_ma | 4.6026 | 4.5199 | 4.4339 | 4.7352 | 4.7112 | 4.6243 | 4.5656 | 4.6222 | 4.567 |
 
-Mismatch samples of the same run, least and greatest:
+Mismatch samples of the same run at tt_27, least and greatest:
 
 | Figure | Samples | Least | Greatest |
 |---|---|---|---|

@@ -1,10 +1,13 @@
 # gps_lna on SKY130: sign-off figures
 
 Written by `python -m frontmatch.report` from the run `signoff run signoff/gps_lna_sky130.toml`
-(signoff 1.6c, verdict OPEN, build of commit f094182), on signoff's 'layout' netlist,
+(signoff 1.6c, verdict OPEN, build of commit f7d034a), on signoff's 'layout' netlist,
 which is the configuration's `extracted` netlist where one is given.
 Figures have five significant digits, as signoff prints them in its table.
 A blank cell is a figure that the run did not give.
+Every figure is taken at the cell's pins with VSS as an ideal ground, VDD an ideal supply and
+100 uA from an ideal source into IBIAS. Inductance in the VSS return adds to Ls and costs gain
+and stability margin.
 
 | Figure | tt_27 | ss_0 | ss_100 | ff_0 | ff_100 | sf_0 | sf_100 | fs_0 | fs_100 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -17,7 +20,7 @@ A blank cell is a figure that the run did not give.
 | delta_max | 0.94868 | 0.95119 | 0.95327 | 0.94446 | 0.94696 | 0.94776 | 0.94996 | 0.94825 | 0.95044 |
 | idd_ma | 5.1654 | 5.088 | 4.9876 | 5.3189 | 5.3183 | 5.1813 | 5.1075 | 5.1946 | 5.1173 |
 
-Mismatch samples of the same run, least and greatest:
+Mismatch samples of the same run at tt_27, least and greatest:
 
 | Figure | Samples | Least | Greatest |
 |---|---|---|---|

@@ -186,13 +186,14 @@ variables are held by the kit's bounds. The design file holds the values of pass
 
 ## Sign-off on the extraction
 
-`signoff run signoff/gps_lna_sg13g2.toml` on the build of commit f094182, which holds the values
-of pass 2, ends SIGNOFF OPEN, and its figures at the nine corners and over the ten mismatch
-samples are in gps_lna on SG13G2: sign-off figures. DRC (the kit's KLayout deck), LEF and pex
-pass. S11, NF, K, delta and the supply current are met at every corner and over mismatch. S21
-misses 12 dB at every corner and in every mismatch sample, and the lvs item is open (LVS with the
-spirals, below). IIP3 and P1dB wait for their benches. Of the stretch rows, S22 is met, and NF,
-S21, S12 and the area are missed.
+`signoff run signoff/gps_lna_sg13g2.toml` on the build of commit f094182, which holds the values of
+pass 2, ends SIGNOFF OPEN. Its figures at the nine corners and over the ten mismatch samples at
+tt_27 agree to every printed digit with those of the run of commit f7d034a that gps_lna on SG13G2:
+sign-off figures gives. DRC (the kit's KLayout deck), LEF and pex pass. S11, NF, K, delta and the
+supply current are met at every corner and over the mismatch samples. S21 misses 12 dB at every
+corner and in every mismatch sample, and the lvs item is open (LVS with the spirals, below). IIP3
+and P1dB wait for their benches. Of the stretch rows, S22 is met, and NF, S21, S12 and the area are
+missed.
 
 With the values centred on the schematic, a sign-off run read 10.36 dB of S21 at ss_100 but S11
 of -6.6 dB at ff_0 on the extraction. That run was made on an uncommitted working tree before

@@ -185,11 +185,12 @@ C1 and Co at its largest.
 ## Sign-off on the centred extraction
 
 `signoff run signoff/gps_lna_sky130.toml` (signoff 1.6c) on the build of commit f094182, whose
-design file is that of 9c86bce, ends OPEN, and its figures are in gps_lna on SKY130: sign-off
-figures. They agree with the run of 9c86bce to every digit that run printed. The lvs item keeps
-its 'tool:' row, and the IIP3 and P1dB rows wait for their benches. The limits are those of
-signoff/gps_lna_sky130.limits.toml. DRC is clean in the kit's KLayout deck, and the project's own
-LVS of the stand-in in the build of f094182 matches.
+design file is that of 9c86bce, ends OPEN. Its figures agree with the run of 9c86bce to every
+digit that run printed, and with the run of commit f7d034a that gps_lna on SKY130: sign-off
+figures gives, to every digit printed there. The lvs item keeps its 'tool:' row, and the IIP3 and
+P1dB rows wait for their benches. The limits are those of signoff/gps_lna_sky130.limits.toml. DRC
+is clean in the kit's KLayout deck, and the project's own LVS of the stand-in in the build of
+f094182 matches.
 
 Before the second pass, the run of commit 29f58a1 (after the first three centring runs) gave
 these worst corners:
