@@ -6,8 +6,8 @@ which is the configuration's `extracted` netlist where one is given.
 Figures have five significant digits, as signoff prints them in its table.
 A blank cell is a figure that the run did not give.
 Every figure is taken at the cell's pins with VSS as an ideal ground, VDD an ideal supply and
-100 uA from an ideal source into IBIAS. Inductance in the VSS return adds to Ls and costs gain
-and stability margin.
+the design's reference current from an ideal source into IBIAS. Inductance in the VSS return
+adds to Ls and costs gain and stability margin.
 
 | Figure | tt_27 | ss_0 | ss_100 | ff_0 | ff_100 | sf_0 | sf_100 | fs_0 | fs_100 |
 |---|---|---|---|---|---|---|---|---|---|
